@@ -1,0 +1,91 @@
+# mosdub
+
+mosdub is a regulated 1.8 V charge-pump doubler, a hard IP block on SKY130. It runs from one zinc-air cell (1.1 V to 1.4 V) and supplies up to 150 uA to a sensor tag's accelerometer bias and 1.8 V I/O domain, with 4.7 nF off chip. A cross-coupled NMOS doubler with PMOS output switches charges the output, and a StrongARM comparator powered from that output stops the pump whenever the divided output is above the 0.6 V reference. The comparator decides at every CLK edge, each decision moves at most one packet, and an undecided comparator reads as pump.
+
+The NMOS pair of each core slice sits in a deep n-well with its n-well and p-well at VIN, so it sees no body effect at 1.1 V. The n-wells of the PMOS output switches follow the higher of the flying node and VOUT.
+
+This is release v0.1: the whole regulator at transistor level, simulated on the schematic. No block is drawn yet.
+
+```
+ VIN ──┬──────────────────────────────┬────────────────────────────┐
+       │ mosdub_precharge             │                            │
+ CLK ─►│ mosdub_drivers: TICK on      │ mosdub_pump: 5 core slices │
+       │ every edge, TICKD 15 ns      │ NMOS pair in deep n-well,  ├──► VOUT ──┬── 4.7 nF + ESR
+       │ later, A and B plate drivers │ PMOS switches with         │          │
+       │ ─────────────────────────────► switched n-wells, flying   │          │
+       │        ▲                     │ caps A 16 pF, B 64 pF      │          │
+       │        │ PHASE_A, PHASE_B    └────────────────────────────┘          │
+ EN ──►│ mosdub_ctrl (kit cells on VIN, clocked by TICKD)                     │
+RANGE─►│        ▲ ABOVE, VALID                                                │
+       │ mosdub_comparator (on VOUT), strobed by TICK ◄── TAP ◄── mosdub_divider ◄┘
+ VREF ─────────►│                                   5-bit trim ◄── TRIM[4:0]
+```
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| VIN | supply | 1.1 V to 1.4 V | Cell input |
+| VOUT | output | 1.8 V | Regulated output, needs 4.7 nF off chip |
+| GND | ground | 0 V | Substrate and return |
+| CLK | input | VIN | 5 MHz, 50% duty |
+| VREF | input | 0.6 V | Reference, high impedance |
+| EN | input | VIN | High to regulate. Low clears the control logic and holds both phases |
+| RANGE | input | VIN | High for 150 uA (segments A and B), low for 20 uA (A only) |
+| TRIM[4:0] | input | VIN | Two's complement, 0 untrimmed, one code 7.9 mV |
+
+## Results
+
+Every figure below is from the schematic (no extracted layout exists yet), at the corner named, from the run named. The rows and their limits are those of the specification. signoff/pending lists every row that is not met yet, with its best figure.
+
+RESULTS_TABLE
+
+## Getting started
+
+On a fresh machine, from the repository's root:
+
+```
+make typical     # build everything and run the regulator at typical, printing its figures
+make test        # the unit tests, then signoff run on every configuration in signoff/
+```
+
+`make regulation` runs the trim-and-hold regulation bench at typical. It is too long for CI (see below).
+
+### Tools
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off command. Only its last line SIGNOFF PASS means signed off |
+| ngspice 45 | Every transistor simulation |
+| xschem | Netlists the leaf schematics |
+| Yosys with read_slang | Synthesises mosdub_ctrl onto sky130_fd_sc_hd |
+| Icarus Verilog | Runs the control logic testbench |
+| tclsh 8.6 with tcllib | Benches, measurements, the sizing tool and its tests |
+| SKY130 (sky130A) | Under $PDK_ROOT, with sky130_fd_pr and sky130_fd_sc_hd |
+
+.ci/run installs the Debian packages (make, tcl, tcllib), checks the other tools and runs `make test`.
+
+## Sign-off
+
+`signoff run signoff/mosdub.toml` is the project's sign-off. It runs every bench at the typical, slow (ss_cold) and fast (ff_hot) corners and holds each figure to the specification's limits in signoff/mosdub.limits.toml, an unchanged copy of the locked file. Only a run that ends with SIGNOFF PASS is signed off. A run that ends with SIGNOFF OPEN has failed only on rows listed in signoff/pending.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| xschem/ | Leaf schematics, one block a file |
+| spice/ | mosdub_pump.spice and mosdub.spice, above the leaves |
+| rtl/, synth/ | mosdub_ctrl and its Yosys script |
+| scripts/netlist_to_spice.tcl | Writes the synthesised logic as a SPICE netlist of kit cells into build/ctrl/ |
+| benches/ | The benches: ngspice decks and Tcl command benches |
+| tools/measure.tcl, tools/figures.tcl | Measurements of the benches |
+| tools/pump_sizing.tcl | Closed-form sizing of the doubler |
+| tests/ | Tests of the measurements, the sizing tool and the control logic |
+| sweeps/ | The configuration of runs too long for CI |
+| doc/ | Design review, and a note for each design failure met |
+
+The leaf schematics were typed out by short scripts that are not kept in the repository; the schematics themselves are the source. Everything under build/ is generated by `make` and never edited.
+
+## CPU time
+
+CPU_TABLE
