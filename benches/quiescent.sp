@@ -62,7 +62,7 @@ cwire7 precharge 0 5f
 
 .control
 save v(vout) v(vin) v(phase_a) i(vsense) i(vdrivers) i(vpump) i(vdivider_out) i(vdivider_in) i(vcomparator_out) i(vcomparator_in) i(vctrl) i(vprecharge_in) i(vprecharge_out)
-tran 1n 30u
+tran 1n 20u
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)

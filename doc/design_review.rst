@@ -100,8 +100,12 @@ part is not built yet, its test is on the list of unmet figures in
        from VOUT back into VIN, and VOUT falls to about 1.14 V (1.1 V input,
        no load).
      - Output collapse
-     - ctrl asserts PRECHARGE only while the comparator cannot resolve. A
-       start that already sees VALID goes straight to pumping, and the
+     - ctrl starts the precharge only after VALID is low on two TICKDs in a
+       row. A start that sees VALID goes straight to pumping, and the
        precharge ends at the first VALID.
      - ``startup`` bench re-enables after 10 us with EN low and prints the
-       lowest output (own row ``reenable_minimum``, at least 1.75 V).
+       lowest output (own row ``reenable_minimum``, at least 1.75 V). The
+       control logic testbench covers a start with one unresolved decision.
+       The row still misses at tt (1.101 V), because the comparator leaves
+       VALID low near its threshold in the whole-circuit run, and is listed
+       in ``signoff/pending``.

@@ -114,7 +114,7 @@ The figures below come from the first whole `signoff run signoff/mosdub.toml` on
 |---|---|---|
 | function bench, four cases | 130 us | 36 CPU minutes (39 minutes wall) |
 | startup bench, trim and two start-ups | 66 us | about 19 minutes (trim 4.6, start-up 10.5, re-enable 3.8) |
-| quiescent bench | 30 us | over 20 CPU minutes; a 40 us first version hit the 30 minute time-out |
+| quiescent bench | 20 us | not timed alone; a 30 us version took over 31 CPU minutes and a 40 us one hit the 30 minute time-out |
 | trim bench, 32 DC sweeps | DC | about 30 s |
 | comparator and drivers benches | 14 us and 1 us | under 2 minutes each |
 | regulation bench (outside CI) | 145 us | about 40 minutes, estimated from the function bench |
