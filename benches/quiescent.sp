@@ -57,8 +57,10 @@ cwire5 valid 0 5f
 cwire6 above 0 5f
 cwire7 precharge 0 5f
 
-* Start a few millivolts below the threshold
-.ic v(vout) = 1.795
+* Start 20 mV below the threshold
+* A start a few millivolts away can leave the comparator undecided on the
+* first two strobes in simulation, which starts the precharge.
+.ic v(vout) = 1.78
 
 .control
 save v(vout) v(vin) v(phase_a) i(vsense) i(vdrivers) i(vpump) i(vdivider_out) i(vdivider_in) i(vcomparator_out) i(vcomparator_in) i(vctrl) i(vprecharge_in) i(vprecharge_out)
