@@ -46,7 +46,7 @@ Every figure below is from the schematic (no extracted layout exists yet), at th
 | packets_per_decision (own), at 1.4 V | at most 1 | | | 152 (missed) | function bench in `signoff run`, schematic |
 | startup, enable to 1.75 V at 1.1 V | at most 30 us | 14.4 us | 30.0 us | 9.1 us | startup bench in `signoff run`, schematic |
 | reenable_minimum (own), at 1.1 V | at least 1.75 V | 1.101 V (missed) | 1.795 V | 1.888 V | startup bench in `signoff run`, schematic |
-| quiescent, no-load input current | at most 10 uA | QUIESCENT | | | quiescent bench, `signoff sim signoff/mosdub.toml quiescent --corner tt`, schematic |
+| quiescent, no-load input current | at most 10 uA | no finished figure yet | | | quiescent bench in `signoff run`, schematic. A 30 us run started at 1.795 V left the comparator undecided at enable, precharged and never regulated; the 20 us run that starts at 1.78 V had not finished when this table was written |
 | trim_step | at most 8 mV | 7.92 mV | 7.93 mV | 7.90 mV | trim bench, `signoff sim ... trim --corner C`, schematic |
 | trim_span | at least 120 mV | 122.4 mV | 122.4 mV | 121.9 mV | trim bench, schematic |
 | comparator_low_supply (own) | reads as pump | yes | yes | yes | comparator bench, schematic |
