@@ -5,6 +5,11 @@ mosdub no-load input current, low range, VIN and VOUT domains apart
 * so that the VIN-domain and VOUT-domain currents can be read apart.
 .include spice/mosdub_pump.spice
 
+* Loosen the current tolerance to 100 pA
+* Several sense sources carry only picoamperes, and at the default 1 pA
+* tolerance their branch currents take eight times the Newton iterations.
+.option abstol=1e-10
+
 * Cell model on VIN
 vcell emf 0 {vdd}
 rcell emf cell 10
@@ -64,7 +69,7 @@ cwire7 precharge 0 5f
 
 .control
 save v(vout) v(vin) v(phase_a) i(vsense) i(vdrivers) i(vpump) i(vdivider_out) i(vdivider_in) i(vcomparator_out) i(vcomparator_in) i(vctrl) i(vprecharge_in) i(vprecharge_out)
-tran 1n 20u
+tran 1n 32u
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)

@@ -106,6 +106,5 @@ part is not built yet, its test is on the list of unmet figures in
      - ``startup`` bench re-enables after 10 us with EN low and prints the
        lowest output (own row ``reenable_minimum``, at least 1.75 V). The
        control logic testbench covers a start with one unresolved decision.
-       The row still misses at tt (1.101 V), because the comparator leaves
-       VALID low near its threshold in the whole-circuit run, and is listed
-       in ``signoff/pending``.
+       The row is met at every corner (1.813 V at tt, 1.795 V at ss_cold,
+       1.813 V at ff_hot, schematic, whole ``signoff run``).

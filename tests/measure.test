@@ -149,6 +149,63 @@ test regulating-packets-never {a pump that never skips fails} -body {
     measure::regulating_packets {1e-7 2e-7 3e-7} 1e-7
 } -returnCodes error -match glob -result {*never skipped*}
 
+test burst-starts {bursts after long gaps are listed} -body {
+    measure::burst_starts {1e-7 2e-7 3e-7 5e-6 5.1e-6 1.2e-5 1.21e-5 1.9e-5} 1e-7 10
+} -result {5e-6 1.2e-5 1.9e-5}
+
+test burst-starts-short-gap {a gap under the bound starts no burst} -body {
+    measure::burst_starts {1e-7 1e-6 1.2e-5 1.21e-5 2.4e-5} 1e-7 10
+} -result {1.2e-5 2.4e-5}
+
+# Sawtooth at light load
+# A start-up packet at 0.1 us lifts the output to 1.81 V. It falls by 1 mV
+# each microsecond to the 1.80 V threshold, where a packet lifts it by 10 mV,
+# every 10 us from 10.1 us on.
+proc sawtooth {stop} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= $stop * 10} {incr step} {
+        set time [expr {$step * 1e-7}]
+        if {$time < 1e-7} {
+            set value 1.79
+        } else {
+            set since [expr {fmod($time - 1e-7, 1e-5)}]
+            set value [expr {1.81 - 1e3 * $since}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test settled-window-two {two settled bursts bound the window} -body {
+    lassign [sawtooth 25] times values
+    set window [measure::settled_window $times $values {1e-7 1.01e-5 2.01e-5} 1e-7 10]
+    format "%.2f %.2f" {*}[lmap time $window {expr {$time * 1e6}}]
+} -result {10.10 20.10}
+
+test settled-window-one {one settled burst gives a level-matched window} -body {
+    lassign [sawtooth 16] times values
+    set window [measure::settled_window $times $values {1e-7 1.01e-5} 1e-7 10]
+    format "%.2f %.2f" {*}[lmap time $window {expr {$time * 1e6}}]
+} -result {6.00 16.00}
+
+test settled-window-one-mean {the level-matched window gives the sawtooth mean} -body {
+    lassign [sawtooth 16] times values
+    set window [measure::settled_window $times $values {1e-7 1.01e-5} 1e-7 10]
+    set mean [measure::window_mean $times $values {*}$window]
+    expr {abs($mean - 1.805) < 3e-4}
+} -result 1
+
+test settled-window-none {no settled burst fails} -body {
+    lassign [sawtooth 9] times values
+    measure::settled_window $times $values {1e-7} 1e-7 10
+} -returnCodes error -match glob -result {*no burst*}
+
+test settled-window-no-level {an output that never fell through its final value fails} -body {
+    measure::settled_window {0 1e-6 2e-6 3e-6 4e-6} {1.79 1.80 1.80 1.81 1.85} {1e-7 3e-6} 1e-7 10
+} -returnCodes error -match glob -result {*never fell*}
+
 # Trim
 proc thresholds {centre step {bump_code 99} {bump 0.0}} {
     set result [dict create]

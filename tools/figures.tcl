@@ -57,7 +57,8 @@ set core_pairs {
 
 # Function bench
 # The error is the mean output over whole packet intervals less 1.800 V,
-# worst of the four cases.
+# worst of the four cases. At no load the window holds only settled
+# intervals, so the start-up burst and its overshoot are left out.
 proc function {} {
     set errors {}
     set stresses {}
@@ -69,12 +70,18 @@ proc function {} {
         set vin [measure::column $table vin]
         set level [expr {0.5 * [lindex $vin end]}]
         set packets [measure::packet_times $times [measure::column $table phase] $level 0.0]
+        set vout [measure::column $table vout]
         set regulating [measure::regulating_packets $packets $::decision_period]
-        set mean [measure::mean_over_packets $times [measure::column $table vout] $regulating]
+        if {[string match *noload $record]} {
+            set window [measure::settled_window $times $vout $packets $::decision_period 10]
+        } else {
+            set window [measure::packet_window $regulating]
+        }
+        set mean [measure::window_mean $times $vout {*}$window]
         lappend errors [expr {1e3 * ($mean - 1.800)}]
         lappend stresses [measure::stress $table $::core_pairs]
         lappend bursts [measure::longest_burst $regulating $::decision_period]
-        puts stderr [format "function: %s mean %.4f V over %d packets" $record $mean [llength $regulating]]
+        puts stderr [format "function: %s mean %.4f V from %.2f us to %.2f us" $record $mean [expr {1e6 * [lindex $window 0]}] [expr {1e6 * [lindex $window end]}]]
     }
     measure::figure error_mv [expr {abs([measure::worst $errors])}]
     measure::figure stress_max_v [measure::largest $stresses]
@@ -82,7 +89,8 @@ proc function {} {
 }
 
 # Quiescent bench
-# Currents are averaged over whole packet intervals. The VIN domain is every
+# Currents are averaged over whole settled intervals, so the start-up burst
+# and any partial interval are left out. The VIN domain is every
 # VIN-powered circuit but the core, the VOUT domain everything on VOUT but
 # the output capacitor.
 proc quiescent {} {
@@ -90,9 +98,8 @@ proc quiescent {} {
     set times [measure::column $table time]
     set level [expr {0.5 * [lindex [measure::column $table vin] end]}]
     set packets [measure::packet_times $times [measure::column $table phase] $level 0.0]
-    set regulating [measure::regulating_packets $packets $::decision_period]
-    lassign [measure::packet_window $regulating] start stop
-    puts stderr [format "quiescent: %d packets from %.2f us to %.2f us" [llength $regulating] [expr {$start * 1e6}] [expr {$stop * 1e6}]]
+    lassign [measure::settled_window $times [measure::column $table vout] $packets $::decision_period 10] start stop
+    puts stderr [format "quiescent: settled window from %.2f us to %.2f us" [expr {$start * 1e6}] [expr {$stop * 1e6}]]
     foreach name {input drivers pump logic vin_sense vout_sense} {
         set mean($name) [measure::window_mean $times [measure::column $table $name] $start $stop]
     }

@@ -223,6 +223,52 @@ proc measure::regulating_packets {packets period} {
     error "measure: the pump never skipped a decision, so it did not regulate"
 }
 
+# Burst starts of a settled pump at light load
+# A burst that follows a gap of at least gap_periods decisions starts at the
+# comparator threshold. The start-up burst has no gap before it and is left
+# out.
+proc measure::burst_starts {packets period gap_periods} {
+    set result {}
+    set previous ""
+    foreach time $packets {
+        if {$previous ne "" && $time - $previous >= $gap_periods * $period} {
+            lappend result $time
+        }
+        set previous $time
+    }
+    return $result
+}
+
+# Window of whole settled intervals at light load
+# With two settled bursts or more, the window runs from the first to the
+# last. With one, it runs from the point before that burst where the output
+# falls through its final value to the end of the record, so both ends sit
+# at the same level on the same slope and the window holds one whole
+# interval in another phase.
+proc measure::settled_window {times vout packets period gap_periods} {
+    set bursts [burst_starts $packets $period $gap_periods]
+    if {[llength $bursts] >= 2} {
+        return [list [lindex $bursts 0] [lindex $bursts end]]
+    }
+    if {[llength $bursts] == 0} {
+        error "measure: no burst after a gap of $gap_periods decisions"
+    }
+    set burst [lindex $bursts 0]
+    set index [lsearch -exact $packets $burst]
+    set startup_end [lindex $packets [expr {$index - 1}]]
+    set level [lindex $vout end]
+    set start ""
+    foreach time [crossings $times $vout $level fall] {
+        if {$time > $startup_end && $time < $burst} {
+            set start $time
+        }
+    }
+    if {$start eq ""} {
+        error "measure: one settled burst, and the output never fell through its final value before it"
+    }
+    return [list $start [lindex $times end]]
+}
+
 # Largest voltage across any pair of device terminals
 # Each pair is two column names. The result is the largest magnitude seen.
 proc measure::stress {table pairs} {

@@ -40,23 +40,27 @@ Every figure below is from the schematic (no extracted layout exists yet), at th
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| function_typical, untrimmed error | at most 40 mV | 21.3 mV | | | function bench, `signoff sim signoff/mosdub.toml function --corner tt`, schematic |
-| function_corners, untrimmed error | at most 120 mV | 21.3 mV | 19.4 mV | 271.9 mV (missed) | function bench in `signoff run`, schematic |
-| core_stress (own), core terminal voltage | at most 1.95 V | 1.45 V | 1.30 V | 1.72 V | function bench in `signoff run`, schematic |
-| packets_per_decision (own), at 1.4 V | at most 1 | | | 152 (missed) | function bench in `signoff run`, schematic |
-| startup, enable to 1.75 V at 1.1 V | at most 30 us | 14.4 us | 30.0 us | 9.1 us | startup bench in `signoff run`, schematic |
-| reenable_minimum (own), at 1.1 V | at least 1.75 V | 1.101 V (missed) | 1.795 V | 1.888 V | startup bench in `signoff run`, schematic |
-| quiescent, no-load input current | at most 10 uA | no finished figure yet | | | quiescent bench in `signoff run`, schematic. A 30 us run started at 1.795 V left the comparator undecided at enable, precharged and never regulated; the 20 us run that starts at 1.78 V had not finished when this table was written |
-| trim_step | at most 8 mV | 7.92 mV | 7.93 mV | 7.90 mV | trim bench, `signoff sim ... trim --corner C`, schematic |
-| trim_span | at least 120 mV | 122.4 mV | 122.4 mV | 121.9 mV | trim bench, schematic |
-| comparator_low_supply (own) | reads as pump | yes | yes | yes | comparator bench, schematic |
-| plate_skew_a and plate_skew_b (own) | at most 0.3 ns | 0.11 ns, 0.16 ns | 6.9 ns, 7.0 ns (missed) | 1.6 ns, 1.6 ns (missed) | drivers bench, schematic |
+| function_typical, untrimmed error | at most 40 mV | 11.2 mV | | | function bench in `signoff run`, schematic |
+| function_corners, untrimmed error | at most 120 mV | 11.2 mV | 9.9 mV | 14.4 mV | function bench in `signoff run`, schematic |
+| core_stress (own), core terminal voltage | at most 1.95 V | 1.45 V | 1.29 V | 1.71 V | function bench in `signoff run`, schematic |
+| packets_per_decision (own), at 1.4 V | at most 1 | | | 5 (missed) | function bench in `signoff run`, schematic |
+| startup, enable to 1.75 V at 1.1 V | at most 30 us | 14.3 us | 29.97 us | 9.1 us | startup bench in `signoff run`, schematic |
+| reenable_minimum (own), at 1.1 V | at least 1.75 V | 1.813 V | 1.795 V | 1.813 V | startup bench in `signoff run`, schematic |
+| quiescent, no-load input current | at most 10 uA | 6.61 uA | | | quiescent bench in `signoff run`, schematic |
+| trim_step | at most 8 mV | 7.92 mV | 7.93 mV | 7.90 mV | trim bench in `signoff run`, schematic |
+| trim_span | at least 120 mV | 122.4 mV | 122.4 mV | 121.9 mV | trim bench in `signoff run`, schematic |
+| comparator_low_supply (own) | reads as pump | yes | yes | yes | comparator bench in `signoff run`, schematic |
+| plate_skew_a and plate_skew_b (own) | at most 0.3 ns | 0.11 ns, 0.17 ns | 6.90 ns, 7.02 ns (missed) | 1.62 ns, 1.63 ns (missed) | drivers bench in `signoff run`, schematic |
 | vout_trimmed, ripple, efficiency rows | | not run in CI | | | regulation bench, `make regulation`, see below |
 | model_agreement, logic and flow rows | | not built | | | |
 
-The start-up bench precharged the output to 0.99 V at tt, 0.64 V at ss_cold and 1.09 V at ff_hot (at 1.1 V input), and trimmed to codes -1, -2 and 15. The code of 15 at ff_hot is a symptom of the double flips described below.
+All figures come from one whole `signoff run signoff/mosdub.toml` on this machine. The start-up at ss_cold meets its limit by only 0.03 us.
 
-At ff_hot the regulator does not yet work: PHASE_A flips twice within 2 ns on some TICKDs, so the pump runs on and the mean output sits near 1.65 V to 1.70 V. signoff/pending carries the rows that this breaks.
+The quiescent run at tt drew 6.61 uA from the cell. Of that, 4.64 uA went to the VIN domain (drivers, logic and the VIN pins of the other blocks), 1.96 uA into the core, and the VOUT domain (divider, comparator and precharge switch) drew 1.95 uA from the output.
+
+The start-up bench precharged the output to 0.99 V at tt, 0.64 V at ss_cold and 1.09 V at ff_hot (at 1.1 V input), and trimmed to code -1 at every corner.
+
+At no load the mean output is taken over whole settled intervals only. At ff_hot in the high range one packet lifts the output by about 17 mV and the next comes some 40 us later, so a 50 us run holds a single settled packet. The window then runs from the point before it where the output falls through its final value to the end of the run, which is one whole interval in another phase.
 
 The sizing tool gives 2.183 V for the free-running pump at 1.2 V and 150 uA with 3% top-plate and 2% bottom-plate parasitic, and ngspice gives 2.183 V for the pump schematic at tt (`tclsh scripts/sizing_check.tcl`).
 
@@ -108,16 +112,16 @@ The leaf schematics were typed out by short scripts that are not kept in the rep
 
 ## CPU time
 
-The figures below come from the first whole `signoff run signoff/mosdub.toml` on this machine (8 cores, with the benches running in parallel) and from single `signoff sim` runs at tt. They are wall-clock figures on a loaded machine, so they read high.
+The figures below come from the whole `signoff run signoff/mosdub.toml` on this machine (8 cores, with the benches running side by side), so they are wall-clock times on a loaded machine.
 
 | Run | Simulated | Time at tt |
 |---|---|---|
-| function bench, four cases | 130 us | 36 CPU minutes (39 minutes wall) |
-| startup bench, trim and two start-ups | 66 us | about 19 minutes (trim 4.6, start-up 10.5, re-enable 3.8) |
-| quiescent bench | 20 us | not timed alone; a 30 us version took over 31 CPU minutes and a 40 us one hit the 30 minute time-out |
-| trim bench, 32 DC sweeps | DC | about 30 s |
-| comparator and drivers benches | 14 us and 1 us | under 2 minutes each |
-| regulation bench (outside CI) | 145 us | about 40 minutes, estimated from the function bench |
-| whole `signoff run` | | 43 minutes wall, 210 CPU minutes |
+| function bench, four cases | 130 us | 52 minutes (50 and 54 at ss_cold and ff_hot) |
+| startup bench, trim and two start-ups | 66 us | 31 minutes (trim 7.7, start-up 16.3, re-enable 6.9) |
+| quiescent bench | 32 us | 49 minutes |
+| trim bench, 32 DC sweeps | DC | 3 to 5 minutes |
+| comparator and drivers benches | 14 us and 1 us | about 1.5 minutes each |
+| regulation bench (outside CI) | 145 us | about 70 minutes, estimated from the function bench |
+| whole `signoff run` | | 54 minutes wall |
 
-The longest run is the function bench at ff_hot. The whole circuit runs at about 15 s of CPU for each simulated microsecond at tt, because the kit cells of the logic, the drivers and the comparator switch on every 100 ns decision. The simulator options are method=gear and klu; relaxing reltol and trtol together broke the flip-flops (see doc/failures/flop-tolerance.rst).
+The longest runs are the function benches. The whole circuit takes about 24 s of wall time on the loaded machine for each simulated microsecond, because the kit cells of the logic, the drivers and the comparator switch on every 100 ns decision. The simulator options are method=gear, klu and trtol 1. At the default trtol of 7 the long time steps flipped the latches of the kit flip-flops and damped the comparator, which doubled phase flips at ff_hot and left decisions unresolved (see doc/failures/ff-double-flips.rst). trtol 1 costs about 1.8 times the CPU time. The quiescent deck also sets a 100 pA current tolerance, because its sense sources carry only picoamperes (doc/failures/quiescent-sense-sources.rst).
