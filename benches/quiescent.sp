@@ -62,9 +62,9 @@ cwire5 valid 0 5f
 cwire6 above 0 5f
 cwire7 precharge 0 5f
 
-* Start 20 mV below the threshold
-* A start a few millivolts away can leave the comparator undecided on the
-* first two strobes in simulation, which starts the precharge.
+* Start about 28 mV below the threshold at tt
+* A start a few millivolts away left the comparator undecided on the first
+* two strobes at the simulator's default trtol, which started the precharge.
 .ic v(vout) = 1.78
 
 .control

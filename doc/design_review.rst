@@ -35,7 +35,11 @@ part is not built yet, its test is on the list of unmet figures in
        across the upper resistor. The comparator strobes at the CLK edge and
        ctrl acts 15 ns later.
      - ``function`` bench prints ``packets_max`` (own row
-       ``packets_per_decision``, at most 1 at 1.4 V). ``ripple`` row.
+       ``packets_per_decision``, at most 1 at 1.4 V). ``ripple`` row. The
+       own row misses at ff_hot (5, whole ``signoff run``, schematic). A
+       hand run with the tap saved showed that the tap follows the output
+       and the comparator has about 3 mV of hysteresis, so the row is listed
+       in ``signoff/pending``.
    * - 3
      - A fast falling plate puts 2.2 V to 2.3 V across the core devices above
        a 1.3 V input (ff_hot, regulating).

@@ -203,8 +203,13 @@ test settled-window-none {no settled burst fails} -body {
 } -returnCodes error -match glob -result {*no burst*}
 
 test settled-window-no-level {an output that never fell through its final value fails} -body {
-    measure::settled_window {0 1e-6 2e-6 3e-6 4e-6} {1.79 1.80 1.80 1.81 1.85} {1e-7 3e-6} 1e-7 10
+    measure::settled_window {0 1e-6 2e-6 3e-6 5e-6} {1.79 1.80 1.80 1.81 1.85} {1e-7 3e-6} 1e-7 10
 } -returnCodes error -match glob -result {*never fell*}
+
+test settled-window-end-in-burst {a record that ends just after a packet fails} -body {
+    lassign [sawtooth 10.3] times values
+    measure::settled_window $times $values {1e-7 1.01e-5} 1e-7 10
+} -returnCodes error -match glob -result {*ends within*}
 
 # Trim
 proc thresholds {centre step {bump_code 99} {bump 0.0}} {

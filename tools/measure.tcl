@@ -211,16 +211,11 @@ proc measure::longest_burst {packets period} {
 # The start-up burst ends at the first skipped decision. Packets from the
 # one after that gap on belong to regulation.
 proc measure::regulating_packets {packets period} {
-    set previous ""
-    set index 0
-    foreach time $packets {
-        if {$previous ne "" && $time - $previous >= 1.5 * $period} {
-            return [lrange $packets $index end]
-        }
-        set previous $time
-        incr index
+    set starts [burst_starts $packets $period 1.5]
+    if {[llength $starts] == 0} {
+        error "measure: the pump never skipped a decision, so it did not regulate"
     }
-    error "measure: the pump never skipped a decision, so it did not regulate"
+    return [lrange $packets [lsearch -exact $packets [lindex $starts 0]] end]
 }
 
 # Burst starts of a settled pump at light load
@@ -244,7 +239,8 @@ proc measure::burst_starts {packets period gap_periods} {
 # last. With one, it runs from the point before that burst where the output
 # falls through its final value to the end of the record, so both ends sit
 # at the same level on the same slope and the window holds one whole
-# interval in another phase.
+# interval in another phase. The record must end on that slope, at least
+# gap_periods decisions after the last packet.
 proc measure::settled_window {times vout packets period gap_periods} {
     set bursts [burst_starts $packets $period $gap_periods]
     if {[llength $bursts] >= 2} {
@@ -256,6 +252,9 @@ proc measure::settled_window {times vout packets period gap_periods} {
     set burst [lindex $bursts 0]
     set index [lsearch -exact $packets $burst]
     set startup_end [lindex $packets [expr {$index - 1}]]
+    if {[lindex $times end] - [lindex $packets end] < $gap_periods * $period} {
+        error "measure: the record ends within $gap_periods decisions of the last packet, so its final value is not on the settled slope"
+    }
     set level [lindex $vout end]
     set start ""
     foreach time [crossings $times $vout $level fall] {
