@@ -6,76 +6,72 @@ module mosdub_ctrl (
     input  logic RANGE,
     input  logic VALID,
     input  logic ABOVE,
+    input  logic CHARGED,
     output logic PHASE_A,
     output logic PHASE_B,
     output logic PRECHARGE
 );
 
-    localparam int unsigned PRECHARGE_TICKS = 8;
+    // Backstop of the precharge
+    // The count runs 0, 1, 2 and stops at PUMPING, so without a CHARGED the
+    // precharge lasts two TICKDs. Each more TICKD of backstop would cost a
+    // flop and its logic, and every whole-regulator run simulates them.
+    localparam logic [1:0] LAST_PRECHARGE = 2'd2;
+    localparam logic [1:0] PUMPING = 2'd3;
 
-    logic       en_meta;
     logic       en_sync;
-    logic       range_meta;
     logic       range_sync;
+    logic [1:0] count;
+    logic       precharge;
+    logic       charged;
     logic       pumping;
-    logic       waiting;
-    logic [2:0] precharge_count;
+    logic       toggle;
     logic       phase_a;
     logic       phase_b;
-    logic       precharge;
-    logic       toggle;
 
     // Synchronise enable
+    // One stage is enough at this rate. A late en_sync has a whole TICKD
+    // period to settle before any flop that it releases is clocked.
     always_ff @(posedge TICKD or negedge EN) begin
-        if (!EN) begin
-            en_meta <= 1'b0;
-            en_sync <= 1'b0;
-        end else begin
-            en_meta <= 1'b1;
-            en_sync <= en_meta;
-        end
+        if (!EN) en_sync <= 1'b0;
+        else     en_sync <= 1'b1;
     end
 
-    // Synchronise range
+    // Sample range
+    always_ff @(posedge TICKD) range_sync <= RANGE;
+
+    // Count the precharge
+    // The count clears on the TICKD at which en_sync rises, so it needs no
+    // reset of its own.
+    assign pumping = count == PUMPING;
+    assign charged = precharge && CHARGED;
+
+    always_ff @(posedge TICKD) begin
+        if (!en_sync)
+            count <= '0;
+        else if (pumping || charged)
+            count <= PUMPING;
+        else
+            count <= count + 2'd1;
+    end
+
+    // Precharge until the output is near VIN
+    // CHARGED is read only while PRECHARGE is high, because the detector is
+    // off otherwise. A start with the output charged precharges for one
+    // TICKD, during which the block keeps its switch off.
     always_ff @(posedge TICKD or negedge en_sync) begin
-        if (!en_sync) begin
-            range_meta <= 1'b0;
-            range_sync <= 1'b0;
-        end else begin
-            range_meta <= RANGE;
-            range_sync <= range_meta;
-        end
+        if (!en_sync)
+            precharge <= 1'b0;
+        else
+            precharge <= !pumping && !charged && count != LAST_PRECHARGE;
     end
 
-    // Sequence precharge and pumping
-    // A start that sees VALID skips the precharge, because the output is
-    // still charged and the comparator has resolved. The precharge starts
-    // only after VALID is low on two TICKDs in a row, so one unresolved
-    // decision near the threshold never turns the switch on against a
-    // charged output. The first phase flip always waits one TICKD after the
-    // precharge falls, so the switch is off before any packet arrives.
-    always_ff @(posedge TICKD or negedge en_sync) begin
-        if (!en_sync) begin
-            pumping         <= 1'b0;
-            waiting         <= 1'b0;
-            precharge       <= 1'b0;
-            precharge_count <= '0;
-        end else if (!pumping && !precharge) begin
-            waiting   <= 1'b1;
-            pumping   <= VALID;
-            precharge <= !VALID && waiting;
-        end else if (precharge) begin
-            precharge_count <= precharge_count + 3'd1;
-            if (VALID || precharge_count == 3'(PRECHARGE_TICKS - 1)) begin
-                precharge <= 1'b0;
-                pumping   <= 1'b1;
-            end
-        end
-    end
-
-    // Flip both segments together
+    // Pump by default once the precharge is over
+    // The first flip comes one TICKD after PRECHARGE falls, so the switch is
+    // off before any packet arrives.
     assign toggle = pumping && !(VALID && ABOVE);
 
+    // Flip both segments together
     always_ff @(posedge TICKD or negedge en_sync) begin
         if (!en_sync) begin
             phase_a <= 1'b0;

@@ -13,10 +13,10 @@ xdivider VOUT VIN GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TAP mosdub_divider
 xcomparator VOUT VIN GND TAP VREF TICK ABOVE VALID mosdub_comparator
 
 * Control, synthesised on VIN
-xctrl TICKD EN RANGE VALID ABOVE PHASE_A PHASE_B PRECHARGE VIN GND mosdub_ctrl
+xctrl TICKD EN RANGE VALID ABOVE CHARGED PHASE_A PHASE_B PRECHARGE VIN GND mosdub_ctrl
 
 * Start-up
-xprecharge VIN VOUT GND PRECHARGE mosdub_precharge
+xprecharge VIN VOUT GND PRECHARGE CHARGED mosdub_precharge
 
 * Wire loads, estimated
 * PHASE_A and PHASE_B cross from the logic to the drivers, TICK runs to the
@@ -28,5 +28,6 @@ cwire4 TICKD GND 15f
 cwire5 VALID GND 5f
 cwire6 ABOVE GND 5f
 cwire7 PRECHARGE GND 5f
+cwire8 CHARGED GND 5f
 
 .ends mosdub
