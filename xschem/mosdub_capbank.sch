@@ -47,34 +47,4 @@ C {devices/lab_pin.sym} 700 530 0 0 {name=l18 sig_type=std_logic lab=PLATEB2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 500 0 0 {name=CB2d model=cap_mim_m3_1 W=89.5 L=89.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l19 sig_type=std_logic lab=FLYB2}
 C {devices/lab_pin.sym} 1000 530 0 0 {name=l20 sig_type=std_logic lab=PLATEB2}
-T {Bottom-plate parasitic, 2% of each unit, estimated because the kit's model has none} 0 680 0 0 0.3 0.3 {}
-C {devices/capa.sym} 100 780 0 0 {name=Cp0 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 750 0 0 {name=l21 sig_type=std_logic lab=PLATEA1}
-C {devices/lab_pin.sym} 100 810 0 0 {name=l22 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 300 780 0 0 {name=Cp1 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 750 0 0 {name=l23 sig_type=std_logic lab=PLATEA2}
-C {devices/lab_pin.sym} 300 810 0 0 {name=l24 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 500 780 0 0 {name=Cp2 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 750 0 0 {name=l25 sig_type=std_logic lab=PLATEB1}
-C {devices/lab_pin.sym} 500 810 0 0 {name=l26 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 700 780 0 0 {name=Cp3 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 750 0 0 {name=l27 sig_type=std_logic lab=PLATEB1}
-C {devices/lab_pin.sym} 700 810 0 0 {name=l28 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 900 780 0 0 {name=Cp4 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 750 0 0 {name=l29 sig_type=std_logic lab=PLATEB1}
-C {devices/lab_pin.sym} 900 810 0 0 {name=l30 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 100 930 0 0 {name=Cp5 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 900 0 0 {name=l31 sig_type=std_logic lab=PLATEB1}
-C {devices/lab_pin.sym} 100 960 0 0 {name=l32 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 300 930 0 0 {name=Cp6 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 900 0 0 {name=l33 sig_type=std_logic lab=PLATEB2}
-C {devices/lab_pin.sym} 300 960 0 0 {name=l34 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 500 930 0 0 {name=Cp7 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 900 0 0 {name=l35 sig_type=std_logic lab=PLATEB2}
-C {devices/lab_pin.sym} 500 960 0 0 {name=l36 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 700 930 0 0 {name=Cp8 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 900 0 0 {name=l37 sig_type=std_logic lab=PLATEB2}
-C {devices/lab_pin.sym} 700 960 0 0 {name=l38 sig_type=std_logic lab=GND}
-C {devices/capa.sym} 900 930 0 0 {name=Cp9 m=1 value=0.32p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 900 0 0 {name=l39 sig_type=std_logic lab=PLATEB2}
-C {devices/lab_pin.sym} 900 960 0 0 {name=l40 sig_type=std_logic lab=GND}
+T {No wire loads are drawn here. Simulations take them from the extracted layout of mosdub_pump.} 0 680 0 0 0.3 0.3 {}
