@@ -10,9 +10,9 @@ CTRL := build/ctrl/mosdub_ctrl.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists ctrl typical test unit signoff regulation clean
+.PHONY: all netlists ctrl typical test unit signoff regulation convergence noload-check crossings modelcheck clean
 
-all: netlists ctrl
+all: netlists ctrl build/step_window.spice build/netlist/mosdub_pump_block.spice build/layout/mosdub_pump.gds
 
 netlists: $(NETLISTS)
 
@@ -27,16 +27,37 @@ build/netlist/%.spice: xschem/%.sch
 	@$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(dir $@) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $*: no .subckt line in $@"; rm -f $@; exit 1; }
 
+# Write the pump with its slices, for its own configuration
+build/netlist/mosdub_pump_block.spice: build/netlist/mosdub_core.spice build/netlist/mosdub_capbank.spice spice/mosdub_pump.spice
+	@cat $^ > $@
+
+# Draw the pump
+build/layout/mosdub_pump.gds: layout/mosdub_pump.tcl build/netlist/mosdub_core.spice build/netlist/mosdub_capbank.spice
+	@mkdir -p $(dir $@)
+	@echo "draw mosdub_pump"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mosdub_pump.tcl > build/layout/magic.log 2>&1 \
+		|| { echo "draw mosdub_pump: magic failed, see build/layout/magic.log"; exit 1; }
+	@test -s $@ || { echo "draw mosdub_pump: no GDS written, see build/layout/magic.log"; exit 1; }
+
+# Render the layout for the datasheet
+doc/mosdub_pump.png: build/layout/mosdub_pump.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py
+
+# Write the step window of the whole-regulator benches
+build/step_window.spice: scripts/step_window.tcl
+	@mkdir -p $(dir $@)
+	@tclsh scripts/step_window.tcl $@
+
 # Synthesise the control logic
-build/ctrl/mosdub_ctrl.v: rtl/mosdub_ctrl.sv synth/mosdub_ctrl.ys
+build/ctrl/mosdub_ctrl.json: rtl/mosdub_ctrl.sv synth/mosdub_ctrl.ys
 	@mkdir -p $(dir $@)
 	@echo "synthesise mosdub_ctrl"
 	@yosys -q -l build/ctrl/yosys.log -s synth/mosdub_ctrl.ys
 
 # Write the logic as kit cells
-$(CTRL): build/ctrl/mosdub_ctrl.v scripts/netlist_to_spice.tcl
+$(CTRL): build/ctrl/mosdub_ctrl.json scripts/netlist_to_spice.tcl
 	@echo "write mosdub_ctrl as SPICE"
-	@tclsh scripts/netlist_to_spice.tcl -ports "TICKD EN RANGE VALID ABOVE PHASE_A PHASE_B PRECHARGE"
+	@tclsh scripts/netlist_to_spice.tcl -ports "TICKD EN RANGE VALID ABOVE CHARGED PHASE_A PHASE_B PRECHARGE"
 
 # Run the regulator at typical
 typical: all
@@ -48,11 +69,18 @@ test: unit signoff
 unit: all
 	@echo "test measurements"
 	@tclsh tests/measure.test
+	@echo "test bench library"
+	@tclsh tests/bench.test
 	@echo "test pump sizing"
 	@tclsh tests/pump_sizing.test
 	@echo "test control logic"
 	@iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tests/ctrl_tb.sv rtl/mosdub_ctrl.sv
 	@vvp -n build/ctrl/ctrl_tb.vvp
+	@echo "test synthesised control logic"
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o build/ctrl/ctrl_gates_tb.vvp tests/ctrl_tb.sv build/ctrl/mosdub_ctrl.v \
+		$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+		$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+	@vvp -n build/ctrl/ctrl_gates_tb.vvp
 	@echo "compare the pump with the sizing tool"
 	@tclsh scripts/sizing_check.tcl
 
@@ -62,10 +90,30 @@ signoff: all
 		signoff run $$config || exit 1; \
 	done
 
-# Run the regulation bench at typical
-# It is too long for CI, so its figures are recorded in the README.
+# Run the regulation bench at typical and 1.2 V
 regulation: all
-	signoff sim sweeps/mosdub-sweeps.toml regulation --corner tt --at vdd=1.2 --samples 0
+	signoff sim signoff/mosdub.toml regulation --corner tt --at vdd=1.2 --samples 0
+
+# Check every device size against the kit's model bins
+# It runs each leaf in plain ngspice, without signoff's ng_nomodcheck.
+modelcheck: netlists ctrl
+	tclsh scripts/modelcheck.tcl
+
+# Compare every figure with the step control halved
+# It is too long for CI, so its results are recorded in doc/convergence.rst.
+convergence: all
+	tclsh scripts/convergence.tcl
+
+# Run the block benches at the crossing corners
+# It is too long for CI, so its results are recorded in doc/crossings.rst.
+crossings: all
+	tclsh scripts/crossings.tcl
+
+# Compare the short no-load mean with a full-length run
+# It is too long for CI, so its results are recorded in doc/convergence.rst.
+noload-check: all
+	signoff sim sweeps/convergence.toml noload_check --corner tt --out build/noload/high
+	signoff sim sweeps/convergence.toml noload_check_low --corner tt --out build/noload/low
 
 clean:
 	rm -rf build

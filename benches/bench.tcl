@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] .. tools measure.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable witnesses [dict create]
 }
 
 # Read a setting from the sign-off tool
@@ -12,6 +13,35 @@ proc bench::setting {name} {
         error "bench: SIGNOFF_$name is not set"
     }
     return $::env(SIGNOFF_$name)
+}
+
+# Name of a net inside the pump
+# The pump is simulated extracted, where a net of a slice is flat, so
+# xslice0.nw1 becomes xslice0_nw1. A schematic netlist keeps the hierarchy.
+proc bench::pump_net {name} {
+    set channel [open [setting NETLIST] r]
+    set text [read $channel]
+    close $channel
+    set flat [string map {. _} $name]
+    if {[regexp -nocase "\\m$flat\\M" $text]} {
+        return $flat
+    }
+    return $name
+}
+
+# Step control of the run
+# The slow process regenerates later and takes the slow window. A bench
+# started with -fine halves the step control, for the convergence study:
+# the window's spacing and trtol both halve.
+proc bench::step_options {} {
+    set window step_window
+    if {[setting PROCESS] eq "ss"} {
+        set window step_window_slow
+    }
+    if {"-fine" in $::argv} {
+        return [list window ${window}_fine trtol 0.5]
+    }
+    return [list window $window trtol ""]
 }
 
 # Say what the bench is doing
@@ -36,22 +66,33 @@ proc bench::trim_sources {code} {
 # Write a deck of the whole regulator
 # The front end is that of every bench: a cell model on VIN, CLK from a kit
 # inverter, VREF through 10 kohm, 4.7 nF with 0.1 ohm and a current sink.
+# pull adds to the load for the whole run, so that a no-load case finds its
+# trip level quickly (measure::noload_mean). window names the step window
+# subcircuit (scripts/step_window.tcl).
 proc bench::write_deck {name options} {
     variable root
-    set defaults {vin 1.2 temp "" range 1 load 0 code 0 vstart 1.79 stop 15u
-        enable {pwl(0 0 200n 0 201n VIN)} saves {} records {} extra {}}
+    variable output_capacitance
+    set defaults {vin 1.2 temp "" range 1 load 0 pull 0 code 0 vstart 1.80 stop 6u
+        enable {pwl(0 0 200n 0 201n VIN)} saves {} extra {} window step_window trtol ""
+        stop_when ""}
     set options [dict merge $defaults $options]
     dict with options {}
     set enable [string map [list VIN $vin] $enable]
     set text "mosdub $name\n"
     append text ".include [setting HEADER]\n"
     append text ".include [setting NETLIST]\n"
-    append text ".include $root/spice/mosdub_pump.spice\n"
     append text ".include $root/spice/mosdub.spice\n"
+    append text ".include $root/build/step_window.spice\n"
     if {$temp ne ""} {
         append text ".temp $temp\n"
     }
+    if {$trtol ne ""} {
+        append text ".options trtol=$trtol\n"
+    }
     append text "
+* Step window over the comparator's regeneration
+xwindow $window
+
 * Cell model on VIN
 vcell emf 0 $vin
 rcell emf cell 10
@@ -73,10 +114,10 @@ vrange rangesource 0 [expr {$range * $vin}]
 rrange rangesource range 1k
 [trim_sources $code]
 
-* Output capacitor with its ESR and the load
-cout vout esr 4.7n
+* Output capacitor with its ESR, the load and the bench pull
+cout vout esr $output_capacitance
 resr esr 0 0.1
-iload vout 0 $load
+iload vout 0 [expr {$load + $pull}]
 
 xdut vin vout 0 clk vref en range trim0 trim1 trim2 trim3 trim4 mosdub
 .ic v(vout) = $vstart
@@ -86,7 +127,9 @@ $extra
 set wr_singlescale
 set wr_vecnames
 save [join [dict values $saves] " "]
+[expr {$stop_when eq "" ? "" : "stop when $stop_when"}]
 tran 1n $stop
+print [witness_vectors]
 "
     foreach {vector expression} $saves {
         append text "let $vector = $expression\n"
@@ -98,6 +141,40 @@ tran 1n $stop
     puts -nonewline $channel $text
     close $channel
     return $path
+}
+
+# Mismatch witness of a run
+# The threshold shifts that mismatch draws for the two input devices of the
+# comparator set most of its offset. Every run of one sample must draw the
+# same, so each deck prints them and the bench compares them.
+proc bench::witness_vectors {} {
+    set devices {xdut.xcomparator.xminput_tap xdut.xcomparator.xminput_ref}
+    return [join [lmap device $devices {format "@m.%s.msky130_fd_pr__pfet_01v8\[delvto\]" $device}]]
+}
+
+# Read the witness from an ngspice log
+# The result is the difference of the two threshold shifts in volts.
+proc bench::witness_from_log {text} {
+    foreach side {tap ref} {
+        set pattern "@m\\.xdut\\.xcomparator\\.xminput_$side\\.msky130_fd_pr__pfet_01v8\\\[delvto\\\]\\s*=\\s*(\\S+)"
+        if {![regexp -nocase $pattern $text -> value($side)] || ![string is double -strict $value($side)]} {
+            error "bench: the log holds no mismatch witness for the $side input device"
+        }
+    }
+    return [expr {$value(tap) - $value(ref)}]
+}
+
+# Check that every run of a sample drew the same mismatch
+# witnesses maps run names to witnesses from bench::witness_from_log.
+proc bench::same_mismatch {witnesses} {
+    set first [lindex [dict values $witnesses] 0]
+    dict for {name witness} $witnesses {
+        if {abs($witness - $first) > 1e-9} {
+            error [format "bench: run %s drew a witness of %.4f mV, the first run %.4f mV, so the runs of this sample differ in mismatch" \
+                $name [expr {1e3 * $witness}] [expr {1e3 * $first}]]
+        }
+    }
+    return $first
 }
 
 # Run one deck and read its record
@@ -117,11 +194,19 @@ proc bench::run {name options} {
     if {$status} {
         error "bench: ngspice failed on $name ($message), see $log"
     }
+    # Accept only the pause that a stop condition asks for
+    # ngspice ends a run that meets its stop condition with an interrupt,
+    # whose doAnalyses line is either a pause or an iteration count.
+    if {[dict exists $options stop_when] && [dict get $options stop_when] ne ""} {
+        regsub {condition met: stop[^\n]*\n\s*doAnalyses:[^\n]*\n\s*tran simulation interrupted} $text {} text
+    }
     foreach pattern {{Error} {simulation interrupted} {Timestep too small} {doAnalyses}} {
         if {[string match -nocase "*$pattern*" $text]} {
             error "bench: ngspice reported '$pattern' on $name, see $log"
         }
     }
+    variable witnesses
+    dict set witnesses $name [witness_from_log $text]
     say [format "%s took %.1f s" $name $seconds]
     return [measure::read_table [file join $folder $name.txt]]
 }
@@ -129,28 +214,126 @@ proc bench::run {name options} {
 # Node records of a regulation case
 proc bench::case_saves {} {
     return {
-        vout v(vout) vin v(vin) phase v(xdut.phase_a) iin i(vsense)
+        vout v(vout) vin v(vin) phase_a v(xdut.phase_a) phase_b v(xdut.phase_b)
+        tick v(xdut.tick) tickd v(xdut.tickd) iin i(vsense)
     }
 }
 
+# Decision period, one TICKD at 5 MHz CLK
+set bench::decision_period 100e-9
+
+# Output capacitor of the bench
+set bench::output_capacitance 4.7e-9
+
+# End of the enable sequence
+# EN rises at 200 ns, and the synchroniser, the precharge and its end take
+# a TICKD each, so no decision before 450 ns comes from the comparator.
+set bench::enable_settle 450e-9
+
+# Spread of the trip level between strobes
+# Decisions near the threshold may disagree by this much, about three times
+# the hysteresis that the comparator bench shows at ss_cold.
+set bench::trip_overlap 0.25e-3
+
 # Figures of one regulation case
-# Mean, ripple and efficiency are taken over whole packet intervals after
-# the start-up burst.
+# With a load, mean, ripple and efficiency are taken over whole packet
+# intervals after the first skipped decision. With no load the mean comes
+# from the trip level and the lift of a packet (measure::noload_mean).
+# late counts phase flips away from the clock (measure::late_flips), burst
+# the most packets that one crossing of the trip level fired once the pump
+# regulates, share the part of those decisions that pumped, and pump_level
+# the highest output at which a decision pumped.
 proc bench::case_figures {table load} {
+    variable output_capacitance
+    variable decision_period
+    variable enable_settle
+    variable trip_overlap
     set times [measure::column $table time]
     set vin [measure::column $table vin]
     set vout [measure::column $table vout]
     set level [expr {0.5 * [lindex $vin end]}]
-    set packets [measure::packet_times $times [measure::column $table phase] $level 0.0]
-    set regulating [measure::regulating_packets $packets 100e-9]
-    lassign [measure::packet_window $regulating] start stop
-    set mean [measure::window_mean $times $vout $start $stop]
-    set ripple [measure::peak_to_peak $times $vout $start $stop]
-    set input_power [measure::window_mean $times [lmap v $vin i [measure::column $table iin] {expr {$v * $i}}] $start $stop]
-    set output_power [expr {$load * $mean}]
-    set efficiency ""
-    if {$load > 0} {
-        set efficiency [measure::efficiency $output_power $input_power]
+    set flips_a [measure::crossings $times [measure::column $table phase_a] $level both]
+    set flips_b [measure::crossings $times [measure::column $table phase_b] $level both]
+    set strobes [measure::crossings $times [measure::column $table tick] $level rise]
+    set clock_rises [measure::crossings $times [measure::column $table tickd] $level rise]
+    set clock_falls [measure::crossings $times [measure::column $table tickd] $level fall]
+    set decisions [measure::decisions $times $vout $strobes $flips_a]
+    set regulating [measure::regulating_decisions $decisions $enable_settle]
+    set pumping [lmap decision $regulating {
+        if {![lindex $decision 2]} continue
+        lindex $decision 1
+    }]
+    set figures [dict create \
+        late [measure::late_flips $clock_rises $clock_falls [concat $flips_a $flips_b] 3e-9] \
+        burst [measure::packets_per_decision $regulating $trip_overlap] \
+        packets [llength $pumping] share [expr {double([llength $pumping]) / [llength $regulating]}] \
+        ripple "" efficiency "" \
+        pump_level [expr {[llength $pumping] ? [measure::largest $pumping] : [lindex $vout end]}]]
+    if {$load == 0} {
+        set noload [measure::noload_mean $decisions $enable_settle $trip_overlap]
+        return [dict merge $figures $noload]
     }
-    return [dict create mean $mean ripple $ripple efficiency $efficiency packets [llength $regulating]]
+    lassign [measure::packet_window [measure::regulating_packets $flips_a $decision_period]] start stop
+    set mean [measure::window_mean $times $vout $start $stop]
+    set input_power [measure::window_mean $times [lmap v $vin i [measure::column $table iin] {expr {$v * $i}}] $start $stop]
+
+    # Count the energy left on the output capacitor
+    # Packets fire at outputs up to one droop apart, so the output can end
+    # the window a fraction of a millivolt from where it began. At light
+    # load that energy is a few percent of what the load took.
+    set first [measure::value_at $times $vout $start]
+    set last [measure::value_at $times $vout $stop]
+    set stored [expr {0.5 * $output_capacitance * ($last * $last - $first * $first)}]
+    dict set figures mean $mean
+    dict set figures ripple [measure::peak_to_peak $times $vout $start $stop]
+    dict set figures efficiency [measure::efficiency [expr {$load * $mean + $stored / ($stop - $start)}] $input_power]
+    return $figures
+}
+
+# Run the four cases of the function and regulation benches
+# Full-load cases start at 1.80 V and keep 2.5 us to 6 us of regulation,
+# the longer in the low range, whose packets come less often.
+# Each no-load case runs with a 20 uA pull, which moves the output by under
+# 0.5 mV a decision, so the trip level is found within that. It starts
+# 5 mV above the highest output at which the full-load case of its range
+# pumped. That output lies under the trip level by at most one droop and
+# the tap's lag, so the first packet comes within about 1.5 us. options go
+# to every case. With terminal pairs, each case also gives the largest
+# voltage across them as stress.
+proc bench::run_cases {prefix options {pairs {}}} {
+    set cases {
+        high_full   {range 1 load 150e-6 pull 0 vstart 1.80 stop 4u}
+        high_noload {range 1 load 0 pull 20e-6 stop 3.5u}
+        low_full    {range 0 load 20e-6 pull 0 vstart 1.80 stop 7.5u}
+        low_noload  {range 0 load 0 pull 20e-6 stop 3.5u}
+    }
+    set results [dict create]
+    foreach {name case} $cases {
+        if {[dict get $case load] == 0} {
+            set full [dict get $results [string map {noload full} $name]]
+            dict set case vstart [format %.4f [expr {[dict get $full pump_level] + 0.005}]]
+        }
+        set table [run ${prefix}_$name [dict merge $options $case]]
+        set figures [case_figures $table [dict get $case load]]
+        if {[llength $pairs]} {
+            dict set figures stress [measure::stress $table $pairs]
+        }
+        say [format "%s mean %.4f V over %d packets, longest burst %d, late flips %d" $name \
+            [dict get $figures mean] [dict get $figures packets] [dict get $figures burst] [dict get $figures late]]
+        dict set results $name $figures
+    }
+    return $results
+}
+
+# Trim a part
+# The part is trimmed once at 1.2 V and 27 C, high range, 150 uA, from one
+# untrimmed measurement of its mean output.
+proc bench::trim {} {
+    set options [dict merge [step_options] {range 1 load 150e-6 pull 0 vstart 1.80 stop 4u
+        vin 1.2 temp 27 code 0} [dict create saves [case_saves]]]
+    set figures [case_figures [run trim_code0 $options] 150e-6]
+    set mean [dict get $figures mean]
+    set code [measure::trim_code $mean 1.800 [expr {0.6 / 76}]]
+    say [format "untrimmed %.4f V at the trim condition, code %d" $mean $code]
+    return [dict create untrimmed $mean code $code]
 }

@@ -3,11 +3,15 @@ Design review
 
 The plan of mosdub was reviewed before design work by reviewers who had no
 part in it. They worked concrete cases through the plan by hand and reported
-only faults that they could show. A second reading of the plan and the
-specification added the re-enable case at the end of the table. Each finding
-is listed here with the test or run that covers it in this release. Where a
-part is not built yet, its test is on the list of unmet figures in
-``signoff/pending``.
+only faults that they could show. The first release was then measured in
+whole-regulator runs, and the revised plan had a review of its own. Each
+finding is listed here with the test or run that covers it. Where a part is
+not built yet, its test is on the list of unmet figures in
+``signoff/pending``. Figures name the run that made them and say whether the
+pump was simulated from its schematic or extracted from its layout.
+
+Review of the first plan
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +28,11 @@ part is not built yet, its test is on the list of unmet figures in
      - Efficiency margin
      - The two plates switch with complementary edges that cross at
        mid-swing. Break-before-make stays inside each output stage.
-     - ``drivers`` bench prints the plate skew (own rows ``plate_skew_a`` and
-       ``plate_skew_b``, 0.3 ns). ``efficiency_high`` and ``efficiency_low``
-       in the ``regulation`` bench.
+     - ``drivers`` bench, now loaded by the pump, prints the charge that
+       flows the wrong way through a core switch at a flip as a share of the
+       forward charge (own row ``backward_charge``, at most 1%). The plate
+       skew is still printed. ``efficiency_high`` and ``efficiency_low`` in
+       the ``regulation`` bench.
    * - 2
      - Tap lag lets one decision fire two packets (ff_hot, 1.4 V, 150 uA), so
        the ripple reaches 32 mV to 41 mV.
@@ -34,20 +40,17 @@ part is not built yet, its test is on the list of unmet figures in
      - No plain filter on the tap. The divider is compensated by a capacitor
        across the upper resistor. The comparator strobes at the CLK edge and
        ctrl acts 15 ns later.
-     - ``function`` bench prints ``packets_max`` (own row
-       ``packets_per_decision``, at most 1 at 1.4 V). ``ripple`` row. The
-       own row misses at ff_hot (5, whole ``signoff run``, schematic). A
-       hand run with the tap saved showed that the tap follows the output
-       and the comparator has about 3 mV of hysteresis, so the row is listed
-       in ``signoff/pending``.
+     - ``function`` bench prints ``packets_max``, the most packets that one
+       crossing of the trip level fired in any of its four cases (own row
+       ``packets_per_decision``, at most 1 at every corner). ``ripple`` row.
    * - 3
      - A fast falling plate puts 2.2 V to 2.3 V across the core devices above
        a 1.3 V input (ff_hot, regulating).
      - Device rating
-     - The falling plate edge is slow, so the recharging NMOS holds its node
-       near VIN. The drivers' falling edge is set between 10 ns and 20 ns.
-     - ``function`` bench prints ``stress_max_v`` (own row
-       ``core_stress``, at most 1.95 V).
+     - The falling plate edge is slow enough that the recharging NMOS holds
+       its node near VIN.
+     - ``function`` bench prints ``stress_max_v`` (own row ``core_stress``,
+       at most 1.95 V).
    * - 4
      - VALID lasts only while the strobe is high, so ctrl never sees it and
        pumps without end (tt, 1.2 V, no load).
@@ -61,8 +64,8 @@ part is not built yet, its test is on the list of unmet figures in
        two packets of each segment (ff_hot, 1.4 V).
      - Ripple row
      - One toggle enable flips both phases on the same TICKD.
-     - Control logic testbench (``tests/ctrl_tb.sv``), ``packets_max`` and
-       the ``ripple`` row.
+     - Control logic testbench (``tests/ctrl_tb.sv``, on the RTL and on the
+       synthesised netlist), ``packets_max`` and the ``ripple`` row.
    * - 6
      - The trim span has no room for a centre shift at a corner.
      - trim_span row
@@ -81,34 +84,170 @@ part is not built yet, its test is on the list of unmet figures in
      - No-load transients outgrow the CPU budget (ff_hot, 1.4 V, high
        range).
      - CI time
-     - Each no-load case starts a few millivolts below the threshold, and the
-       mean is taken over whole packet intervals.
-     - Every bench's CPU time at tt is recorded in the README.
+     - Every case starts near its steady state. Full-load cases keep 2.5 us
+       to 5 us of regulation. No-load cases find the trip level and the lift
+       of one packet under a 20 uA pull, and the mean is the trip level plus
+       half a lift.
+     - The CPU of every bench is in the README. ``make noload-check``
+       compares the short no-load mean with a full-length run.
    * - 9
      - Start-up at ss_cold is limited by the PMOS threshold and takes 27 us
        to 33 us.
      - startup row
-     - ``mosdub_precharge`` charges VOUT to about VIN before pumping.
+     - ``mosdub_precharge`` charges VOUT to near VIN before pumping.
      - ``startup`` bench prints the time and the precharged level
        (``precharge_v``).
    * - 10
-     - READY trusts the first valid ABOVE, so it rises early with VREF late
-       and stays high with CLK stopped.
+     - READY trusts the first valid ABOVE.
      - Wrong READY
-     - READY rises after a valid BELOW and then a valid ABOVE, and falls
-       after 32 pumping clocks without a valid ABOVE.
-     - Not built in this release. READY and its testbench are listed as
-       unmet in ``signoff/pending``.
+     - Withdrawn. READY is not part of the specification and was left out.
+     - None needed.
    * - 11
      - Re-enabling with VOUT still at 1.8 V turns the precharge switch on
-       from VOUT back into VIN, and VOUT falls to about 1.14 V (1.1 V input,
-       no load).
+       from VOUT back into VIN.
      - Output collapse
-     - ctrl starts the precharge only after VALID is low on two TICKDs in a
-       row. A start that sees VALID goes straight to pumping, and the
-       precharge ends at the first VALID.
-     - ``startup`` bench re-enables after 10 us with EN low and prints the
-       lowest output (own row ``reenable_minimum``, at least 1.75 V). The
-       control logic testbench covers a start with one unresolved decision.
-       The row is met at every corner (1.813 V at tt, 1.795 V at ss_cold,
-       1.813 V at ff_hot, schematic, whole ``signoff run``).
+     - See R2 below.
+     - ``startup`` bench re-enables after 2 us with EN low and prints the
+       lowest output (own row ``reenable_minimum``, at least 1.75 V).
+
+Findings measured on the first release
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The comparator's apparent 3 mV hysteresis came from the simulator.
+       With a 1 ns maximum step, Gear damped the StrongARM's regeneration, so
+       near the threshold decisions came late or wrong and one crossing fired
+       up to five packets.
+     - Every regulation row
+     - Source breakpoints 125 ps apart over the regeneration after each CLK
+       edge (``scripts/step_window.tcl``), with trtol 1. The comparator bench
+       keeps a 50 ps maximum step.
+     - ``comparator`` bench prints ``offset_mv``, ``hysteresis_mv`` and
+       ``unresolved``. ``packets_per_decision`` at every corner.
+   * - M2
+     - Against a 25 ps reference, the first release read the mean 1.3 mV
+       high, the ripple 4.7 mV high and the efficiency 1.85 points low.
+     - Every figure
+     - The step control of M1 and M3.
+     - ``make convergence`` halves the step control at every corner and
+       checks every figure against its limit (``doc/convergence.rst``).
+   * - M3
+     - The regeneration comes later at ss_cold. The latch splits 5.3 ns to
+       6.3 ns after the CLK source edge there, against 2.0 ns to 3.6 ns at tt
+       and ff_hot.
+     - Every figure at ss_cold
+     - The slow process takes a window from 1.5 ns to 8 ns.
+     - ``make convergence`` at ss_cold.
+   * - M4
+     - Device evaluation of the kit cells of ctrl took 65% of a
+       whole-regulator run.
+     - CI time
+     - ctrl keeps only what regulation needs, 247 transistors against 459.
+     - Synthesis report in ``build/ctrl/yosys.log``. Every bench's CPU in the
+       README.
+   * - M5
+     - Headroom at ss_cold was thin. The pump fired on about 90% of decisions
+       at 1.1 V, 0 C and 150 uA.
+     - Regulation at ss_cold
+     - pfet_01v8_lvt output switches, 8 um by 0.35 um.
+     - ``pump`` bench of ``signoff/mosdub_pump.toml`` on the extracted pump
+       (``pump_current``, at least 165 uA, design target 180 uA).
+   * - M6
+     - Start-up at ss_cold met 30 us by 0.03 us.
+     - startup row
+     - The precharge ends on a detector in ``mosdub_precharge`` (R1), and
+       its switch conducts only while VOUT is below VIN (R2).
+     - ``startup`` row at every corner.
+   * - M7
+     - The plate skew of 6.9 ns at ss_cold, measured with fixed capacitor
+       loads, moved only 0.01 pC backwards per packet against 16.65 pC
+       forward.
+     - None on its own
+     - The skew rows are replaced by the charge that they stood for.
+     - Own row ``backward_charge`` in the ``drivers`` bench, which now drives
+       the pump itself. The skew is printed.
+   * - M8
+     - A core NMOS size stopped plain ngspice with a negative u0 and Pclm,
+       which signoff's ng_nomodcheck hides.
+     - Fatal model error
+     - The pair is 4.8 um in two fingers, which passes in both of ngspice's
+       binning modes.
+     - ``make modelcheck`` runs every leaf in plain ngspice at five corners
+       and both modes.
+   * - M9
+     - XCref was sized for 1 pF, while TAP carries 1.40 pF, which gave
+       0.4 mV of offset from the kickback. The comparator bench read TAP
+       inside that kick.
+     - Offset
+     - XCref is 25.7 um square (1.34 pF). The bench reads the tap 1 ns before
+       each strobe on a 0.1 mV-a-strobe ramp.
+     - ``comparator`` bench (``offset_mv``).
+   * - M10
+     - The leaf schematics were grids of devices joined by labels, typed out
+       by scripts that were not kept.
+     - Review
+     - The precharge switch is drawn with wires. The core and the comparator
+       are not yet.
+     - Listed in ``signoff/pending`` until drawn.
+
+Review of the revision after the first release
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - VALID cannot end the precharge at 1.1 V, because no decision is valid
+       below about 1.3 V on VOUT.
+     - No start-up
+     - The precharge ends on CHARGED from the detector in
+       ``mosdub_precharge`` (VOUT within about 0.1 V of VIN), with a backstop
+       of two TICKDs. The pump then runs by default.
+     - ``startup`` row at every corner. The control logic testbench starts
+       with no valid decision and no CHARGED.
+   * - R2
+     - Re-enabling with a charged output turns the precharge switch on
+       backwards.
+     - Output collapse
+     - The precharge switch conducts only while the detector senses VOUT
+       below VIN.
+     - Own row ``reenable_minimum`` at every corner, extracted. ``precharge``
+       bench (``reenable_drop_mv``).
+   * - R3
+     - The CI time exceeded its budget.
+     - CI time
+     - Short cases near steady state, ctrl halved, the convergence study
+       outside CI.
+     - The CPU of every bench and of the clean-clone CI run in the README.
+   * - R4
+     - A step limit only at the clock edges misses flip-flops that flip
+       inside one long step.
+     - Every regulation row
+     - trtol 1 with the step window.
+     - The ``function`` bench counts every phase flip before the first TICKD,
+       after the fall of its TICKD pulse, or more than 3 ns later after its
+       TICKD rise than the fastest flip of the run (own row ``late_flips``,
+       zero at every corner). The kit flip-flop itself takes 3.4 ns to
+       4.7 ns at ss_cold, so the count starts from the fastest flip.
+   * - R5
+     - EN low cannot both freeze the phases and pass the reset test.
+     - Reset
+     - The phase flops reset from the synchronised EN. EN low moves at most
+       one packet a segment and leaves both phases at 0.
+     - Control logic testbench (reset with unknown inputs, disable with a
+       phase high).

@@ -51,8 +51,10 @@ if {![regexp {ngspice_vout = ([0-9.eE+-]+)} $log -> simulated]} {
 }
 
 # Evaluate the tool
-# The top-plate parasitic of a side is the switch and wire load of five
-# slices, about 3% of the flying capacitor, and the bottom plate 2%.
+# The tool takes the first-cut estimates of the plan, a top-plate parasitic
+# of 3% of the flying capacitor and a bottom-plate one of 2%. The schematic
+# pump carries only its devices' capacitance, because its wire loads come
+# from the extracted layout, so the two can differ by some millivolts.
 set tool [exec tclsh [file join $root tools pump_sizing.tcl] vin $vin iload $load fclk $fclk \
     cfly $cfly cpar [expr {0.03 * $cfly}] cbottom [expr {0.02 * $cfly}] cout 4.7e-9]
 if {![regexp {vout = ([0-9.eE+-]+)} $tool -> predicted]} {

@@ -264,6 +264,182 @@ test trim-code-bad-step {a step that is not positive fails} -body {
     measure::trim_code 1.8 1.8 0.0
 } -returnCodes error -match glob -result {*not positive}
 
+# Pump decisions
+# A regulator with trip level 1.8 V, a lift of 10 mV a packet and a droop of
+# 1 mV a decision, stepped by hand.
+proc sawtooth {start count} {
+    set decisions {}
+    set level $start
+    for {set k 0} {$k < $count} {incr k} {
+        set pumped [expr {$level < 1.8}]
+        lappend decisions [list [expr {$k * 100e-9}] $level $pumped]
+        set level [expr {$level - 0.001 + ($pumped ? 0.010 : 0.0)}]
+    }
+    return $decisions
+}
+
+test decisions-flips {a flip between two strobes marks a pump} -body {
+    set times {0 4e-7}
+    set vout {1.8 1.8004}
+    set strobes {0 1e-7 2e-7 3e-7}
+    set flips {1.15e-7 3.5e-7}
+    lmap decision [measure::decisions $times $vout $strobes $flips] {lrange $decision 1 2}
+} -result {{1.8 0} {1.8001 1} {1.8002 0}}
+
+test decisions-short {a single strobe fails} -body {
+    measure::decisions {0 1} {1 1} {0.5} {}
+} -returnCodes error -match glob -result {*1 strobes*}
+
+test trip-level-bracket {the trip level lies midway between pump and hold} -body {
+    set up {{0 1.7995 1} {1 1.7990 1} {2 1.8003 0} {3 1.8010 0}}
+    set down [lreverse $up]
+    set a [measure::trip_level $up]
+    set b [measure::trip_level $down]
+    list [format %.5f [dict get $a level]] [format %.5f [dict get $a width]] [format %.5f [dict get $b level]]
+} -result {1.79990 0.00080 1.79990}
+
+test trip-level-crossed {a pump above a hold fails} -body {
+    measure::trip_level {{0 1.801 1} {1 1.800 0}}
+} -returnCodes error -match glob -result {*pump at 1.80100 V lies above a hold at 1.80000 V}
+
+test trip-level-overlap {a small overlap within the comparator's spread is allowed} -body {
+    set result [measure::trip_level {{0 1.80047 1} {1 1.80043 0} {2 1.8060 0}} 0.00025]
+    list [format %.5f [dict get $result level]] [format %.5f [dict get $result width]] \
+        [catch {measure::trip_level {{0 1.8010 1} {1 1.8005 0}} 0.00025}]
+} -result {1.80045 -0.00004 1}
+
+test trip-level-one-sided {decisions of one kind fail} -body {
+    measure::trip_level {{0 1.79 1} {1 1.78 1}}
+} -returnCodes error -match glob -result {*both a pump and a hold*}
+
+test packet-lift-sawtooth {the lift of a packet is found net of the droop} -body {
+    format %.5f [measure::packet_lift [sawtooth 1.805 60]]
+} -result 0.01000
+
+test packet-lift-settling {a packet still settling at the next strobe is taken whole} -body {
+    set decisions {{0 1.8000 0} {1 1.7990 0} {2 1.7980 1} {3 1.8050 0} {4 1.8060 0} {5 1.8050 0} {6 1.8040 0}}
+    format %.4f [measure::packet_lift $decisions]
+} -result 0.0100
+
+test packet-lift-sign {a packet that lowers the output gives a negative lift} -body {
+    format %.4f [measure::packet_lift {{0 1.80 0} {1 1.799 0} {2 1.798 1} {3 1.790 0} {4 1.789 0} {5 1.788 0}}]
+} -result -0.0070
+
+test packet-lift-adjacent {packets on two decisions in a row fail} -body {
+    measure::packet_lift {{0 1.80 0} {1 1.799 0} {2 1.798 1} {3 1.805 1} {4 1.812 0} {5 1.811 0}}
+} -returnCodes error -match glob -result {*cannot be told apart}
+
+test noload-mean-sawtooth {the mean lies half a lift above the trip level} -body {
+    set result [measure::noload_mean [sawtooth 1.815 80] 0]
+    list [near [dict get $result mean] 1.805 0.0003] [format %.4f [dict get $result lift]] \
+        [expr {[dict get $result width] <= 0.001}]
+} -result {1 0.0100 1}
+
+test noload-mean-startup {a burst before the first hold is left out} -body {
+    set decisions [concat {{-2 1.70 1} {-1 1.72 1}} [sawtooth 1.805 40]]
+    near [dict get [measure::noload_mean $decisions -3] mean] 1.805 0.0003
+} -result 1
+
+test noload-mean-enable {holds before the enable settles are left out} -body {
+    set decisions [concat {{-3 1.7960 0} {-2 1.7955 0} {-1 1.7950 0}} [sawtooth 1.805 40]]
+    list [near [dict get [measure::noload_mean $decisions -0.5] mean] 1.805 0.0003] \
+        [catch {measure::noload_mean $decisions -3.5}]
+} -result {1 1}
+
+test noload-mean-never-held {a pump that never holds fails} -body {
+    measure::noload_mean {{0 1.70 1} {1 1.71 1} {2 1.72 1}} 0
+} -returnCodes error -match glob -result {*never skipped*}
+
+# Supply currents with no load
+# Decisions every 100 ns, a pump on every sixth. An idle decision draws
+# 5 uA from the input and 2 uA from the output's loads. A packet delivers
+# 3 pC, two thirds in its own decision and one third in the next, and
+# draws 7 pC more from the input. With no load the loads drain one packet
+# in 1.5 us, so the input averages 5 uA + 7 pC / 1.5 us.
+proc supply_record {} {
+    set times {}
+    set input {}
+    set output {}
+    set drain {}
+    set decisions {}
+    for {set k 0} {$k < 60} {incr k} {
+        set start [expr {$k * 100e-9}]
+        set phase [expr {$k % 6}]
+        lappend decisions [list $start 1.8 [expr {$phase == 1}]]
+        set out [expr {$phase == 1 ? 2e-12 : ($phase == 2 ? 1e-12 : 0.0)}]
+        foreach offset {0 99.999e-9} {
+            lappend times [expr {$start + $offset}]
+            lappend input [expr {5e-6 + ($phase == 1 ? 7e-12 / 100e-9 : 0.0)}]
+            lappend output [expr {$out / 100e-9}]
+            lappend drain 2e-6
+        }
+    }
+    return [list $times [dict create input $input output $output drain $drain] $decisions]
+}
+
+test noload-currents {each current is its idle value plus the packet rate times its charge a packet} -body {
+    lassign [supply_record] times currents decisions
+    set result [measure::noload_currents $times $currents $decisions output drain 0]
+    list [near [dict get $result input] [expr {5e-6 + 7e-12 / 1.5e-6}] 0.01] \
+        [near [dict get $result rate] [expr {1 / 1.5e-6}] 0.01] \
+        [near [dict get $result packet] 3e-12 0.01] \
+        [near [dict get $result drain] 2e-6 0.01]
+} -result {1 1 1 1}
+
+test noload-currents-swapped {output and drain swapped fail} -body {
+    lassign [supply_record] times currents decisions
+    measure::noload_currents $times $currents $decisions drain output 0
+} -returnCodes error -match glob -result {*delivers * C, which is not positive}
+
+test noload-currents-reversed {a packet that takes charge from the output fails} -body {
+    lassign [supply_record] times currents decisions
+    dict set currents output [lmap value [dict get $currents output] {expr {-$value}}]
+    measure::noload_currents $times $currents $decisions output drain 0
+} -returnCodes error -match glob -result {*delivers -3e-12 C, which is not positive}
+
+test noload-currents-missing {a missing current fails} -body {
+    lassign [supply_record] times currents decisions
+    measure::noload_currents $times $currents $decisions output leakage 0
+} -returnCodes error -result {measure: no current 'leakage'}
+
+test packet-charges-crowded {packets too close for an idle decision fail} -body {
+    measure::packet_charges {0 1e-6} {1 1} {{0 1.8 1} {1e-7 1.8 0} {2e-7 1.8 1} {3e-7 1.8 0} {4e-7 1.8 1}} 2
+} -returnCodes error -match glob -result {*clear of a packet*}
+
+test late-flips {flips long after TICKD, after its fall or before it are late} -body {
+    set rises {0 100 200 300}
+    set falls {8 108 208 308}
+    list [measure::late_flips $rises $falls {1 101.5 150 204.5 -1 309} 3] \
+        [measure::late_flips [lreverse $rises] [lreverse $falls] {309 -1 204.5 150 101.5 1} 3]
+} -result {4 4}
+
+test late-flips-slow-corner {a slow flip-flop alone is not late} -body {
+    measure::late_flips {0 100 200} {13 113 213} {3.4 104.7 203.5} 3
+} -result 0
+
+test late-flips-at-fall {flips that all follow the TICKD fall are late} -body {
+    measure::late_flips {0 100 200} {5 105 205} {5.5 105.5 205.5} 3
+} -result 3
+
+test packets-per-decision-load {pumps in a row that each saw the output low are one packet a decision} -body {
+    list [measure::packets_per_decision {{0 1.801 0} {1 1.798 1} {2 1.7995 1} {3 1.802 0} {4 1.800 0}}] \
+        [measure::packets_per_decision [sawtooth 1.805 60]]
+} -result {1 1}
+
+test packets-per-decision-double {a pump above a holding level adds a packet} -body {
+    list [measure::packets_per_decision {{0 1.801 0} {1 1.7995 1} {2 1.803 1} {3 1.806 1} {4 1.809 0} {5 1.800 0}}] \
+        [measure::packets_per_decision {{5 1.800 0} {4 1.809 0} {3 1.806 1} {2 1.803 1} {1 1.7995 1} {0 1.801 0}}]
+} -result {3 3}
+
+test packets-per-decision-spread {a pump within the spread of a hold is not extra} -body {
+    set decisions {{0 1.80463 0} {1 1.80416 1} {2 1.80497 0} {3 1.80467 1} {4 1.80518 0}}
+    list [measure::packets_per_decision $decisions 0.00025] [measure::packets_per_decision $decisions]
+} -result {1 2}
+
+test packets-per-decision-no-hold {decisions that never hold fail} -body {
+    measure::packets_per_decision {{0 1.79 1} {1 1.80 1}}
+} -returnCodes error -match glob -result {*no holding decision*}
+
 # Report
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -44,69 +44,36 @@ proc trim {} {
 # Decision period, one TICKD at 5 MHz CLK
 set decision_period 100e-9
 
-# Terminal pairs of the core devices
-# Gates sit on the partner flying node (and on VOUT or a flying node for the
-# n-well switches), so these pairs cover every gate-to-source, gate-to-drain
-# and gate-to-body voltage of a slice.
-set core_pairs {
-    {flya1 flya2} {flya1 vin} {flya2 vin} {flya1 vout} {flya2 vout}
-    {flya2 nwa1} {flya1 nwa2} {vout nwa1} {vout nwa2} {flya1 nwa1} {flya2 nwa2}
-    {flyb1 flyb2} {flyb1 vin} {flyb2 vin} {flyb1 vout} {flyb2 vout}
-    {flyb2 nwb1} {flyb1 nwb2} {vout nwb1} {vout nwb2} {flyb1 nwb1} {flyb2 nwb2}
-}
-
-# Function bench
-# The error is the mean output over whole packet intervals less 1.800 V,
-# worst of the four cases. At no load the window holds only settled
-# intervals, so the start-up burst and its overshoot are left out.
-proc function {} {
-    set errors {}
-    set stresses {}
-    set bursts {}
-    foreach record {function_high_noload function_high_full function_low_noload function_low_full} {
-        puts stderr "function: reading $record"
-        set table [measure::read_table [file join [run_folder] $record.txt]]
-        set times [measure::column $table time]
-        set vin [measure::column $table vin]
-        set level [expr {0.5 * [lindex $vin end]}]
-        set packets [measure::packet_times $times [measure::column $table phase] $level 0.0]
-        set vout [measure::column $table vout]
-        set regulating [measure::regulating_packets $packets $::decision_period]
-        if {[string match *noload $record]} {
-            set window [measure::settled_window $times $vout $packets $::decision_period 10]
-        } else {
-            set window [measure::packet_window $regulating]
-        }
-        set mean [measure::window_mean $times $vout {*}$window]
-        lappend errors [expr {1e3 * ($mean - 1.800)}]
-        lappend stresses [measure::stress $table $::core_pairs]
-        lappend bursts [measure::longest_burst $regulating $::decision_period]
-        puts stderr [format "function: %s mean %.4f V from %.2f us to %.2f us" $record $mean [expr {1e6 * [lindex $window 0]}] [expr {1e6 * [lindex $window end]}]]
-    }
-    measure::figure error_mv [expr {abs([measure::worst $errors])}]
-    measure::figure stress_max_v [measure::largest $stresses]
-    measure::figure packets_max [measure::largest $bursts] %d
-}
+# End of the enable sequence
+# EN rises at 200 ns, and the synchroniser, the precharge and its end take
+# a TICKD each, so no decision before 450 ns comes from the comparator.
+set enable_settle 450e-9
 
 # Quiescent bench
-# Currents are averaged over whole settled intervals, so the start-up burst
-# and any partial interval are left out. The VIN domain is every
-# VIN-powered circuit but the core, the VOUT domain everything on VOUT but
-# the output capacitor.
+# The run holds a 20 uA pull on the output, so the currents with no load
+# are built from its holding and pumping decisions
+# (measure::noload_currents). The VIN domain is every VIN-powered circuit
+# but the core, the VOUT domain everything on VOUT but the output
+# capacitor.
 proc quiescent {} {
     set table [measure::read_table [file join [run_folder] quiescent.txt]]
     set times [measure::column $table time]
+    set vout [measure::column $table vout]
     set level [expr {0.5 * [lindex [measure::column $table vin] end]}]
-    set packets [measure::packet_times $times [measure::column $table phase] $level 0.0]
-    lassign [measure::settled_window $times [measure::column $table vout] $packets $::decision_period 10] start stop
-    puts stderr [format "quiescent: settled window from %.2f us to %.2f us" [expr {$start * 1e6}] [expr {$stop * 1e6}]]
-    foreach name {input drivers pump logic vin_sense vout_sense} {
-        set mean($name) [measure::window_mean $times [measure::column $table $name] $start $stop]
+    set flips [measure::crossings $times [measure::column $table phase] $level both]
+    set strobes [measure::crossings $times [measure::column $table tick] $level rise]
+    set decisions [measure::decisions $times $vout $strobes $flips]
+    set currents [dict create]
+    foreach name {input drivers pump pump_out logic vin_sense vout_sense} {
+        dict set currents $name [measure::column $table $name]
     }
-    measure::figure input_ua [expr {1e6 * $mean(input)}]
-    measure::figure vin_domain_ua [expr {1e6 * ($mean(drivers) + $mean(logic) + $mean(vin_sense))}]
-    measure::figure vout_domain_ua [expr {1e6 * $mean(vout_sense)}]
-    measure::figure core_ua [expr {1e6 * $mean(pump)}]
+    set result [measure::noload_currents $times $currents $decisions pump_out vout_sense $::enable_settle]
+    puts stderr [format "quiescent: %.1f pC a packet, %.1f packets a millisecond with no load" \
+        [expr {1e12 * [dict get $result packet]}] [expr {1e-3 * [dict get $result rate]}]]
+    measure::figure input_ua [expr {1e6 * [dict get $result input]}]
+    measure::figure vin_domain_ua [expr {1e6 * ([dict get $result drivers] + [dict get $result logic] + [dict get $result vin_sense])}]
+    measure::figure vout_domain_ua [expr {1e6 * [dict get $result vout_sense]}]
+    measure::figure core_ua [expr {1e6 * [dict get $result pump]}]
 }
 
 # Dispatch

@@ -268,6 +268,275 @@ proc measure::settled_window {times vout packets period gap_periods} {
     return [list $start [lindex $times end]]
 }
 
+# Pump decisions from the strobes and the phase flips
+# Each strobe gives one decision: the output at the strobe, and whether a
+# phase flipped before the next strobe. The last strobe has no interval
+# after it and is left out.
+proc measure::decisions {times vout strobes flips} {
+    if {[llength $strobes] < 2} {
+        error "measure: [llength $strobes] strobes, at least 2 are needed"
+    }
+    set result {}
+    set flips [lsort -real $flips]
+    set index 0
+    foreach strobe [lrange $strobes 0 end-1] next [lrange $strobes 1 end] {
+        while {$index < [llength $flips] && [lindex $flips $index] <= $strobe} {
+            incr index
+        }
+        set pumped [expr {$index < [llength $flips] && [lindex $flips $index] < $next}]
+        lappend result [list $strobe [value_at $times $vout $strobe] $pumped]
+    }
+    return $result
+}
+
+# Decisions once the pump regulates
+# Decisions before settle belong to the enable sequence, and a burst that
+# follows it to the start. Regulation begins at the first holding decision
+# after settle.
+proc measure::regulating_decisions {decisions settle} {
+    set first -1
+    set index 0
+    foreach decision $decisions {
+        if {[lindex $decision 0] >= $settle && ![lindex $decision 2]} {
+            set first $index
+            break
+        }
+        incr index
+    }
+    if {$first < 0} {
+        error "measure: the pump never skipped a decision after [format %.3g $settle] s, so it did not regulate"
+    }
+    return [lrange $decisions $first end]
+}
+
+# Comparator trip level in output volts
+# Every pumping decision saw the output below the trip level and every
+# holding one above it, so the level lies between the highest pumping and
+# the lowest holding output. The two may overlap by up to overlap, the
+# comparator's own spread from one strobe to the next. A larger overlap is
+# an error, because then no single level explains the decisions.
+proc measure::trip_level {decisions {overlap 0.0}} {
+    set low -Inf
+    set high Inf
+    foreach decision $decisions {
+        lassign $decision time level pumped
+        if {$pumped} {
+            set low [expr {max($low, $level)}]
+        } else {
+            set high [expr {min($high, $level)}]
+        }
+    }
+    if {$low == -Inf || $high == Inf} {
+        error "measure: the decisions need both a pump and a hold to bracket the trip level"
+    }
+    if {$low - $high > $overlap} {
+        error [format "measure: a pump at %.5f V lies above a hold at %.5f V" $low $high]
+    }
+    return [dict create level [expr {0.5 * ($low + $high)}] width [expr {$high - $low}]]
+}
+
+# Output lift of one packet
+# A packet is still settling at the next strobe, so each lift is taken over
+# the two decisions from its strobe, less two droops. The droop is the mean
+# change over a holding decision that follows another. A packet must be
+# followed by a hold.
+proc measure::packet_lift {decisions} {
+    set droops {}
+    set lifts {}
+    for {set k 1} {$k < [llength $decisions] - 1} {incr k} {
+        set previous [lindex $decisions [expr {$k - 1}]]
+        set decision [lindex $decisions $k]
+        set next [lindex $decisions [expr {$k + 1}]]
+        if {![lindex $decision 2] && ![lindex $previous 2]} {
+            lappend droops [expr {[lindex $next 1] - [lindex $decision 1]}]
+        }
+    }
+    if {[llength $droops] == 0} {
+        error "measure: a packet lift needs two holding decisions in a row"
+    }
+    set droop [expr {[tcl::mathop::+ {*}$droops] / double([llength $droops])}]
+    for {set k 0} {$k < [llength $decisions] - 2} {incr k} {
+        set decision [lindex $decisions $k]
+        if {![lindex $decision 2]} continue
+        if {[lindex $decisions [expr {$k + 1}] 2]} {
+            error [format "measure: packets at %.4g s and the next decision, so a lift cannot be told apart" [lindex $decision 0]]
+        }
+        lappend lifts [expr {[lindex $decisions [expr {$k + 2}] 1] - [lindex $decision 1] - 2 * $droop}]
+    }
+    if {[llength $lifts] == 0} {
+        error "measure: a packet lift needs a pumping decision two before the end"
+    }
+    return [expr {[tcl::mathop::+ {*}$lifts] / double([llength $lifts])}]
+}
+
+# Mean output with no load
+# With no load a packet interval outlasts any affordable run, so the case
+# runs with a light bench load that finds the trip level quickly. The
+# output with no load rises by one lift at the first decision below the
+# trip level and falls back linearly, so its mean lies half a lift above.
+proc measure::noload_mean {decisions settle {overlap 0.0}} {
+    set regulating [regulating_decisions $decisions $settle]
+    set trip [trip_level $regulating $overlap]
+    set lift [packet_lift $regulating]
+    if {$lift <= 0.0} {
+        error [format "measure: packet lift %.4g V is not positive" $lift]
+    }
+    return [dict create mean [expr {[dict get $trip level] + 0.5 * $lift}] \
+        trip [dict get $trip level] width [dict get $trip width] lift $lift]
+}
+
+# Idle current and packet charge of a current
+# A packet's current goes on for a decision or two after its own, so the
+# idle current is taken over holding decisions at least quiet decisions
+# after the last packet, and each packet's charge over the whole interval
+# from its strobe to the next packet's, less the idle current over it.
+proc measure::packet_charges {times current decisions quiet} {
+    set idle {}
+    set packets {}
+    set since -1
+    set start ""
+    foreach decision [lrange $decisions 0 end-1] next [lrange $decisions 1 end] {
+        lassign $decision time level pumped
+        set stop [lindex $next 0]
+        if {$pumped} {
+            if {$start ne ""} {
+                lappend packets [list $start $time]
+            }
+            set start $time
+            set since 0
+        } elseif {$since >= 0} {
+            incr since
+        }
+        if {!$pumped && $since > $quiet} {
+            lappend idle [list [window_mean $times $current $time $stop] [expr {$stop - $time}]]
+        }
+    }
+    if {[llength $idle] == 0} {
+        error "measure: no holding decision lies $quiet decisions clear of a packet"
+    }
+    if {[llength $packets] == 0} {
+        error "measure: a packet charge needs two packets"
+    }
+    set charge 0.0
+    set duration 0.0
+    foreach pair $idle {
+        lassign $pair mean length
+        set charge [expr {$charge + $mean * $length}]
+        set duration [expr {$duration + $length}]
+    }
+    set idle_current [expr {$charge / $duration}]
+    set total 0.0
+    foreach interval $packets {
+        lassign $interval from to
+        set total [expr {$total + ([window_mean $times $current $from $to] - $idle_current) * ($to - $from)}]
+    }
+    return [dict create idle $idle_current packet [expr {$total / [llength $packets]}]]
+}
+
+# Supply currents with no load
+# A bench pull on the output makes the pump fire every few decisions. With
+# no load, packets come at the rate at which the output's own loads drain
+# one packet, and every current is its idle value plus that rate times its
+# charge a packet (measure::packet_charges). currents maps names to records,
+# output names the pump's output current and drain the current that the
+# output's own loads draw.
+proc measure::noload_currents {times currents decisions output drain settle {quiet 2}} {
+    set regulating [regulating_decisions $decisions $settle]
+    foreach name [concat $output $drain [dict keys $currents]] {
+        if {![dict exists $currents $name]} {
+            error "measure: no current '$name'"
+        }
+        set charge($name) [packet_charges $times [dict get $currents $name] $regulating $quiet]
+    }
+    set packet [dict get $charge($output) packet]
+    if {$packet <= 0.0} {
+        error [format "measure: a packet delivers %.4g C, which is not positive" $packet]
+    }
+    set net_drain [expr {[dict get $charge($drain) idle] - [dict get $charge($output) idle]}]
+    if {$net_drain <= 0.0} {
+        error [format "measure: the output loads draw %.4g A net, so no packet is ever needed" $net_drain]
+    }
+    set rate [expr {$net_drain / $packet}]
+    set result [dict create rate $rate packet $packet]
+    dict for {name values} $currents {
+        dict set result $name [expr {[dict get $charge($name) idle] + $rate * [dict get $charge($name) packet]}]
+    }
+    return $result
+}
+
+# Phase flips away from the clock
+# Kit flip-flops can flip inside one long time step with nothing moving at
+# their clock, or at the TICKD fall. A flip is late when it comes before the
+# first TICKD rise, after the fall of the TICKD pulse that it follows, or
+# more than margin later after its rise than the fastest flip of the
+# record, whose delay is the flip-flop's own at this corner.
+proc measure::late_flips {clock_rises clock_falls flips margin} {
+    set clock_rises [lsort -real $clock_rises]
+    set clock_falls [lsort -real $clock_falls]
+    set delays {}
+    set count 0
+    foreach flip $flips {
+        set last ""
+        foreach rise $clock_rises {
+            if {$rise > $flip} break
+            set last $rise
+        }
+        if {$last eq ""} {
+            incr count
+            continue
+        }
+        set fall ""
+        foreach time $clock_falls {
+            if {$time > $last} {
+                set fall $time
+                break
+            }
+        }
+        if {$fall ne "" && $flip > $fall} {
+            incr count
+            continue
+        }
+        lappend delays [expr {$flip - $last}]
+    }
+    if {[llength $delays]} {
+        set fastest [tcl::mathfunc::min {*}$delays]
+        foreach delay $delays {
+            if {$delay - $fastest > $margin} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+# Most packets that one crossing of the trip level fired
+# Under load the pump may fire on several decisions in a row, each of which
+# saw the output low. A packet whose decision saw the output above the
+# lowest output at which the pump held, by more than the comparator's own
+# spread overlap, comes from a decision that should have held, so it adds to
+# the packets of the crossing before it.
+proc measure::packets_per_decision {decisions {overlap 0.0}} {
+    set holding [lmap decision $decisions {
+        if {[lindex $decision 2]} continue
+        lindex $decision 1
+    }]
+    if {[llength $holding] == 0} {
+        error "measure: no holding decision to tell a wrong packet by"
+    }
+    set lowest [tcl::mathfunc::min {*}$holding]
+    set most 0
+    set extra 0
+    foreach decision $decisions {
+        if {![lindex $decision 2]} {
+            set extra 0
+        } elseif {[lindex $decision 1] > $lowest + $overlap} {
+            incr extra
+            set most [expr {max($most, $extra)}]
+        }
+    }
+    return [expr {1 + $most}]
+}
+
 # Largest voltage across any pair of device terminals
 # Each pair is two column names. The result is the largest magnitude seen.
 proc measure::stress {table pairs} {
