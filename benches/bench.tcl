@@ -235,6 +235,15 @@ set bench::enable_settle 450e-9
 # the hysteresis that the comparator bench shows at ss_cold.
 set bench::trip_overlap 0.25e-3
 
+# Spread of the trip level under the no-load pull
+# The tap lags a packet by about a decision, so the output at which the
+# comparator trips moves with the output's recent history. At 1.1 V in the
+# low range a packet lifts the output by about two droops of the 20 uA
+# pull, and over the eight mismatch samples a pump came up to 0.45 mV above
+# a hold. The no-load mean takes the middle of the bracket, so it moves by at
+# most half this spread. packets_per_decision keeps trip_overlap.
+set bench::trip_spread 0.6e-3
+
 # Figures of one regulation case
 # With a load, mean, ripple and efficiency are taken over whole packet
 # intervals after the first skipped decision. With no load the mean comes
@@ -248,6 +257,7 @@ proc bench::case_figures {table load} {
     variable decision_period
     variable enable_settle
     variable trip_overlap
+    variable trip_spread
     set times [measure::column $table time]
     set vin [measure::column $table vin]
     set vout [measure::column $table vout]
@@ -270,7 +280,7 @@ proc bench::case_figures {table load} {
         ripple "" efficiency "" \
         pump_level [expr {[llength $pumping] ? [measure::largest $pumping] : [lindex $vout end]}]]
     if {$load == 0} {
-        set noload [measure::noload_mean $decisions $enable_settle $trip_overlap]
+        set noload [measure::noload_mean $decisions $enable_settle $trip_spread]
         return [dict merge $figures $noload]
     }
     lassign [measure::packet_window [measure::regulating_packets $flips_a $decision_period]] start stop

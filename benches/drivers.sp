@@ -51,14 +51,17 @@ let hi = 0.8 * v(emf)[0]
 * skew at the last four flips
 * The first two flips after the hold still move the flying nodes from
 * their held phase, so they are left out of this and of the charges.
+* Take the first crossing after each flip, because a plate may bounce
+* through half of VIN within 0.3 ns of its edge at ff and 1.4 V.
 let skew_a = 0
 let skew_b = 0
-let k = 3
-while k <= 6
-  meas tran ta1 when v(platea1)=$&half cross=$&k > /dev/null
-  meas tran ta2 when v(platea2)=$&half cross=$&k > /dev/null
-  meas tran tb1 when v(plateb1)=$&half cross=$&k > /dev/null
-  meas tran tb2 when v(plateb2)=$&half cross=$&k > /dev/null
+let k = 0
+while k <= 3
+  let start = 860n + k * 100n
+  meas tran ta1 when v(platea1)=$&half cross=1 td=$&start > /dev/null
+  meas tran ta2 when v(platea2)=$&half cross=1 td=$&start > /dev/null
+  meas tran tb1 when v(plateb1)=$&half cross=1 td=$&start > /dev/null
+  meas tran tb2 when v(plateb2)=$&half cross=1 td=$&start > /dev/null
   let skew_a = max(skew_a, abs(ta1 - ta2))
   let skew_b = max(skew_b, abs(tb1 - tb2))
   let k = k + 1

@@ -60,9 +60,15 @@ run at the crossings.
 Results
 -------
 
-All figures come from one run of ``tclsh scripts/crossings.tcl -jobs 2``,
-which took 546 s of wall time. Every run finished, every row was met at every
-crossing, and no block stopped working.
+All figures come from one run of ``tclsh scripts/crossings.tcl -jobs 1``,
+which took 1119 s of wall time beside a CI run. Every run finished, every row
+was met at every crossing, and no block stopped working. The drivers bench was
+then run once more at each crossing (``signoff sim sweeps/crossings.toml
+drivers --corner CORNER``), after its skew measure was changed to take the
+first crossing after each flip and the last NMOS of each A plate driver went
+from 4 um to 4.8 um (design review, M8), and its figures below come from those
+four runs. The precharge bench was run again too, after its switch changed, as
+its section says.
 
 =====================  ===============  ===========  ==========  ===================  ===================
 Row                    Limit            ss_cold_1v4  ff_hot_1v1  ss_res_low_cap_high  ff_res_high_cap_low
@@ -70,12 +76,13 @@ Row                    Limit            ss_cold_1v4  ff_hot_1v1  ss_res_low_cap_
 trim_step              at most 8 mV     7.93 mV      7.90 mV     7.94 mV              7.90 mV
 trim_span              at least 120 mV  122.4 mV     121.9 mV    122.1 mV             121.6 mV
 comparator_low_supply  reads as pump    yes          yes         yes                  yes
-backward_charge        at most 1%       0.088%       0.907%      0.933%               0.100%
+backward_charge        at most 1%       0.023%       0.588%      0.438%               0.033%
 pump_current (1.1 V)   at least 165 uA  231.0 uA     293.2 uA    276.2 uA             238.2 uA
 =====================  ===============  ===========  ==========  ===================  ===================
 
-The backward charge at the two 1.1 V crossings is within 0.1 point of its
-limit.
+The backward charge is largest at ff_hot_1v1, at 0.59% of the forward
+charge. It was 0.91% there before the last NMOS of each plate driver was
+narrowed.
 
 Trim
 ~~~~
@@ -109,37 +116,42 @@ Drivers
 =============================  ===========  ==========  ===================  ===================
 Figure                         ss_cold_1v4  ff_hot_1v1  ss_res_low_cap_high  ff_res_high_cap_low
 =============================  ===========  ==========  ===================  ===================
-Plate skew, A                  0.24 ns      0.20 ns     0.53 ns              0.12 ns
-Plate skew, B                  0.27 ns      0.25 ns     0.67 ns              0.15 ns
-Plate fall 90% to 10%, A       5.14 ns      4.07 ns     0.65 ns              105.3 ns (see below)
-Plate fall 90% to 10%, B       5.16 ns      4.09 ns     0.84 ns              5.92 ns
+Figure                         ss_cold_1v4  ff_hot_1v1  ss_res_low_cap_high  ff_res_high_cap_low
+=============================  ===========  ==========  ===================  ===================
+Plate skew, A                  0.17 ns      0.08 ns     0.46 ns              0.05 ns
+Plate skew, B                  0.19 ns      0.25 ns     0.31 ns              0.25 ns
+Plate fall 80% to 20%, A       4.29 ns      0.74 ns     0.73 ns              5.09 ns
+Plate fall 80% to 20%, B       6.05 ns      2.11 ns     1.46 ns              6.80 ns
 TICK width                     6.77 ns      6.14 ns     14.59 ns             4.71 ns
 TICKD after TICK               14.28 ns     12.74 ns    25.23 ns             10.05 ns
 Idle current                   1.46 uA      -0.85 uA    1.31 uA              3.14 uA
-Forward charge per packet      54.4 pC      33.8 pC     29.5 pC              64.6 pC
-Backward charge                0.088%       0.907%      0.933%               0.100%
+Forward charge per packet      53.9 pC      33.2 pC     28.7 pC              63.1 pC
+Backward charge                0.023%       0.588%      0.438%               0.033%
 =============================  ===========  ==========  ===================  ===================
 
 Precharge
 ~~~~~~~~~
 
-mosdub_precharge contains no kit resistor or capacitor, so at
-ss_res_low_cap_high and ff_res_high_cap_low it behaves exactly as at ss_cold
-and ff_hot.
+mosdub_precharge contains no kit resistor and only one small capacitor, so
+at ss_res_low_cap_high and ff_res_high_cap_low it behaves almost as at
+ss_cold and ff_hot. Its figures below come from ``signoff sim
+sweeps/crossings.toml precharge --corner CORNER``, run once at each crossing
+after the switch was widened to 4000 um and the detector was given its
+capacitor on x.
 
 =============================  ===========  ==========  ===================  ===================
 Figure                         ss_cold_1v4  ff_hot_1v1  ss_res_low_cap_high  ff_res_high_cap_low
 =============================  ===========  ==========  ===================  ===================
-CHARGED after PRECHARGE        204 ns       235 ns      957 ns               116 ns
-Output at CHARGED              1.298 V      1.012 V     0.998 V              1.286 V
-VIN minus output at CHARGED    95.7 mV      83.8 mV     97.6 mV              108.5 mV
-Peak inrush                    56.5 mA      36.3 mA     8.1 mA               95.6 mA
+CHARGED after PRECHARGE        90 ns        131 ns      495 ns               58 ns
+Output at CHARGED              1.360 V      1.079 V     1.076 V              1.350 V
+VIN minus output at CHARGED    33.3 mV      16.1 mV     18.8 mV              43.7 mV
+Peak inrush                    120.1 mA     74.0 mA     17.3 mA              199.1 mA
 CHARGED held                   yes          yes         yes                  yes
-CHARGED on re-enable           12.6 ns      14.2 ns     25.3 ns              8.8 ns
-Output drop on re-enable       0.006 mV     0.004 mV    0.0004 mV            0.014 mV
-Peak reverse current           1.31 uA      0.95 uA     0.30 uA              2.29 uA
-Idle current from VIN          0.012 nA     0.69 nA     0.008 nA             10.7 nA
-Idle current from VOUT         0.008 nA     7.13 nA     0.009 nA             3.25 nA
+CHARGED on re-enable           12.6 ns      14.5 ns     25.8 ns              8.8 ns
+Output drop on re-enable       0.003 mV     0.002 mV    0.0003 mV            0.011 mV
+Peak reverse current           1.40 uA      1.02 uA     0.61 uA              1.63 uA
+Idle current from VIN          0.012 nA     -0.20 nA    0.008 nA             10.1 nA
+Idle current from VOUT         0.008 nA     8.02 nA     0.009 nA             3.84 nA
 =============================  ===========  ==========  ===================  ===================
 
 Pump
@@ -160,19 +172,19 @@ Largest core voltage, VIN 1.4 V    1.51 V                                       
 Readings to take with care
 --------------------------
 
-The fall of plate A at ff_res_high_cap_low reads 105.3 ns because of how the
-drivers bench measures it. It starts at the first fall through 90% of VIN after
-850 ns. The rising A plate overshoots to 1.278 V and then sags to 1.245 V,
-below the 1.26 V level, so the measure starts on that sag and ends on the
-next real fall 105 ns later. The true fall from 90% to 10% is
-5.9 ns. A separate run of the drivers bench at ff_hot reads 106.45 ns in the
-same way.
+At ff_res_high_cap_low each A plate bounces through half of VIN on its
+edge, crossing it three times within 0.3 ns. Counted from the start of the
+deck, those extra crossings paired edges 100 ns apart and gave a skew of
+99.9 ns, and a bounce of plate A2 on its first flip gave 200 ns at
+ss_cold_1v4. The drivers bench now takes the first crossing after each flip.
 
-In that same deck, the falling A plate drops from 1.40 V to 0.30 V in about
-0.3 ns while its flying node floats, and the flying nodes fall to between
-0.73 V and 0.79 V, about 0.65 V below VIN, before their NMOS devices hold them. The rising partner reaches 2.59 V. The two
-flying nodes are at most 1.63 V apart, under the kit's 1.95 V. The drivers
-bench prints no figure for this undershoot.
+In a copy of the drivers deck at ff_res_high_cap_low, before the last NMOS of
+each driver was halved, the falling A plate drops from 1.40 V to 0.30 V in
+about 0.3 ns while its flying node floats, and the flying nodes fall to
+between 0.73 V and 0.79 V, about 0.65 V below VIN, before their NMOS devices
+hold them. The rising partner reaches 2.59 V. The two flying nodes are at most
+1.63 V apart, under the kit's 1.95 V. The drivers bench prints no figure for
+this undershoot.
 
 The negative idle current at ff_hot_1v1 is real. The bench's idle window
 includes the pump's VIN pin, and with the phases held 2.85 uA flows from the
@@ -180,7 +192,7 @@ held 1.80 V output back through the extracted pump into VIN at ff, 70 C and
 1.1 V, against 2.0 uA drawn by the drivers. At ff_hot (1.4 V) the same path
 carries 1.90 uA.
 
-The figures of these three paragraphs come from copies of the generated
+The figures of the last three paragraphs come from copies of the generated
 drivers deck that save the plates, the flying nodes and the pump's pin
 currents. They were run in plain ngspice with signoff's settings, and they are
 not part of the repository.

@@ -85,7 +85,7 @@ Review of the first plan
        range).
      - CI time
      - Every case starts near its steady state. Full-load cases keep 2.5 us
-       to 5 us of regulation. No-load cases find the trip level and the lift
+       to 6 us of regulation. No-load cases find the trip level and the lift
        of one packet under a 20 uA pull, and the mean is the trip level plus
        half a lift.
      - The CPU of every bench is in the README. ``make noload-check``
@@ -165,8 +165,11 @@ Findings measured on the first release
      - Start-up at ss_cold met 30 us by 0.03 us.
      - startup row
      - The precharge ends on a detector in ``mosdub_precharge`` (R1), and
-       its switch conducts only while VOUT is below VIN (R2).
-     - ``startup`` row at every corner.
+       its switch conducts only while VOUT is below VIN (R2). The switch is
+       a 4000 um pfet_01v8_hvt with a fast gate pull-down, so that it lifts
+       the output within the two TICKDs that the backstop allows (M11).
+     - ``startup`` row at every corner, extracted, against the budget of
+       20 us.
    * - M7
      - The plate skew of 6.9 ns at ss_cold, measured with fixed capacitor
        loads, moved only 0.01 pC backwards per packet against 16.65 pC
@@ -182,7 +185,9 @@ Findings measured on the first release
      - The pair is 4.8 um in two fingers, which passes in both of ngspice's
        binning modes.
      - ``make modelcheck`` runs every leaf in plain ngspice at five corners
-       and both modes.
+       and both modes. It later caught the 4 um NMOS of the A plate drivers
+       and the 2000 um precharge switch, now 4.8 um and four devices of
+       1000 um (doc/failures/total-width-bins.rst).
    * - M9
      - XCref was sized for 1 pF, while TAP carries 1.40 pF, which gave
        0.4 mV of offset from the kickback. The comparator bench read TAP
@@ -195,9 +200,50 @@ Findings measured on the first release
      - The leaf schematics were grids of devices joined by labels, typed out
        by scripts that were not kept.
      - Review
-     - The precharge switch is drawn with wires. The core and the comparator
-       are not yet.
-     - Listed in ``signoff/pending`` until drawn.
+     - The core, the comparator and the precharge switch are drawn with
+       wires by the Tcl script beside each schematic, which is committed and
+       named in the schematic.
+     - ``tclsh xschem/NAME.tcl`` writes the schematic again, and
+       ``make netlists`` netlists it.
+   * - M11
+     - In the first clean-clone CI run of the revision, the backstop of two
+       TICKDs ended the precharge before its switch had turned on at
+       ss_cold. The output was precharged to 0.007 V and start-up took
+       24.7 us.
+     - Start-up budget
+     - The switch's gate pull-down is 2 um, the switch is 4000 um, and the
+       detector's node x has 60 fF to ground, without which the faster
+       output tripped it at 0.5 V.
+     - ``startup`` row at every corner. ``precharge`` bench
+       (``charged_gap_mv``) at every corner and crossing.
+       doc/failures/precharge-speed.rst.
+   * - M12
+     - In the same run, the no-load measurement refused five regulation
+       runs. The trip level spread by up to 0.45 mV over the mismatch
+       samples at 1.1 V, and at ff_hot the pump fired on two decisions in a
+       row under the bench pull.
+     - Rows not judged
+     - The no-load trip level allows 0.6 mV, and packets in a row share
+       their lift. packets_per_decision keeps its 0.25 mV.
+     - tests/measure.test. ``vout_trimmed`` and ``vout_trimmed_mismatch``
+       in every CI run. doc/failures/noload-trip-spread.rst.
+   * - M13
+     - The drivers bench read a plate skew of 200 ns at ss_cold_1v4, from a
+       plate that crosses mid-swing more than once on an edge.
+     - Printed figure wrong
+     - The skew takes the first crossing after each flip.
+     - ``drivers`` bench at the crossings (doc/crossings.rst).
+       doc/failures/skew-bounce.rst.
+   * - M14
+     - Against a 60 us run with no load at tt, the short no-load mean of the
+       high range read 3.9 mV high. A packet after 39 us of idling lifted
+       the output by 10.3 mV, against 18.3 mV for the first packet of a
+       short case.
+     - Error rows read high
+     - None yet. Every high-range no-load mean in CI lies more than 2.5 mV
+       above 1.800 V, so the rows read pessimistically. The model of the
+       next release gives the no-load interval at every corner.
+     - ``make noload-check`` (doc/convergence.rst).
 
 Review of the revision after the first release
 ----------------------------------------------

@@ -325,9 +325,13 @@ test packet-lift-sign {a packet that lowers the output gives a negative lift} -b
     format %.4f [measure::packet_lift {{0 1.80 0} {1 1.799 0} {2 1.798 1} {3 1.790 0} {4 1.789 0} {5 1.788 0}}]
 } -result -0.0070
 
-test packet-lift-adjacent {packets on two decisions in a row fail} -body {
-    measure::packet_lift {{0 1.80 0} {1 1.799 0} {2 1.798 1} {3 1.805 1} {4 1.812 0} {5 1.811 0}}
-} -returnCodes error -match glob -result {*cannot be told apart}
+test packet-lift-adjacent {packets on two decisions in a row share their lift} -body {
+    format %.4f [measure::packet_lift {{0 1.80 0} {1 1.799 0} {2 1.798 1} {3 1.805 1} {4 1.812 0} {5 1.811 0} {6 1.810 0}}]
+} -result 0.0080
+
+test packet-lift-run-at-end {a run of packets that reaches the end gives no lift} -body {
+    measure::packet_lift {{0 1.80 0} {1 1.799 0} {2 1.798 0} {3 1.797 1} {4 1.800 1}}
+} -returnCodes error -match glob -result {*two before the end}
 
 test noload-mean-sawtooth {the mean lies half a lift above the trip level} -body {
     set result [measure::noload_mean [sawtooth 1.815 80] 0]

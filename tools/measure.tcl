@@ -338,12 +338,14 @@ proc measure::trip_level {decisions {overlap 0.0}} {
 # Output lift of one packet
 # A packet is still settling at the next strobe, so each lift is taken over
 # the two decisions from its strobe, less two droops. The droop is the mean
-# change over a holding decision that follows another. A packet must be
-# followed by a hold.
+# change over a holding decision that follows another. Packets on decisions
+# in a row are taken together, over the decisions from the first to two
+# after the last, and share their lift equally.
 proc measure::packet_lift {decisions} {
     set droops {}
     set lifts {}
-    for {set k 1} {$k < [llength $decisions] - 1} {incr k} {
+    set count [llength $decisions]
+    for {set k 1} {$k < $count - 1} {incr k} {
         set previous [lindex $decisions [expr {$k - 1}]]
         set decision [lindex $decisions $k]
         set next [lindex $decisions [expr {$k + 1}]]
@@ -355,13 +357,20 @@ proc measure::packet_lift {decisions} {
         error "measure: a packet lift needs two holding decisions in a row"
     }
     set droop [expr {[tcl::mathop::+ {*}$droops] / double([llength $droops])}]
-    for {set k 0} {$k < [llength $decisions] - 2} {incr k} {
-        set decision [lindex $decisions $k]
-        if {![lindex $decision 2]} continue
-        if {[lindex $decisions [expr {$k + 1}] 2]} {
-            error [format "measure: packets at %.4g s and the next decision, so a lift cannot be told apart" [lindex $decision 0]]
+    for {set k 0} {$k < $count} {incr k} {
+        if {![lindex $decisions $k 2]} continue
+
+        # Find the run of packets from this one
+        set last $k
+        while {$last + 1 < $count && [lindex $decisions [expr {$last + 1}] 2]} {
+            incr last
         }
-        lappend lifts [expr {[lindex $decisions [expr {$k + 2}] 1] - [lindex $decision 1] - 2 * $droop}]
+        set packets [expr {$last - $k + 1}]
+        set after [expr {$last + 2}]
+        if {$after >= $count} break
+        set lift [expr {([lindex $decisions $after 1] - [lindex $decisions $k 1] - ($packets + 1) * $droop) / $packets}]
+        lappend lifts {*}[lrepeat $packets $lift]
+        set k $last
     }
     if {[llength $lifts] == 0} {
         error "measure: a packet lift needs a pumping decision two before the end"

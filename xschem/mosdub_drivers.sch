@@ -847,11 +847,11 @@ C {devices/lab_pin.sym} 2020 740 2 0 {name=l218 lab=VIN}
 T {slower NMOS turn-on, break before make} 1940 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2360 740 0 0 {name=MNa1o
 L=0.15
-W=4
+W=4.8
 nf=4
 mult=1
-ad=1.16 as=1.74 pd=9.16 ps=13.74
-nrd=0.03625 nrs=0.03625
+ad=1.392 as=2.088 pd=9.96 ps=14.94
+nrd=0.0302 nrs=0.0302
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -861,7 +861,7 @@ C {devices/lab_pin.sym} 2380 710 2 0 {name=l219 lab=PLATEA1}
 C {devices/lab_pin.sym} 2340 740 0 0 {name=l220 lab=a1_gn}
 C {devices/lab_pin.sym} 2380 770 2 0 {name=l221 lab=GND}
 C {devices/lab_pin.sym} 2380 740 2 0 {name=l222 lab=GND}
-T {Weak last NMOS for a 10 ns to 14 ns fall. The core NMOS then holds its node, and the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold} 2300 790 0 0 0.2 0.2 {}
+T {Weak last NMOS for a 10 ns to 14 ns fall. The core NMOS then holds its node, and the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold. 4.8 um, not 4 um, because ngspice's default binning by total width fails the model check at 4 um at ss} 2300 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 740 0 0 {name=MPa1o
 L=0.15
 W=31.5
@@ -982,11 +982,11 @@ C {devices/lab_pin.sym} 2020 1000 2 0 {name=l250 lab=VIN}
 T {slower NMOS turn-on, break before make} 1940 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2360 1000 0 0 {name=MNa2o
 L=0.15
-W=4
+W=4.8
 nf=4
 mult=1
-ad=1.16 as=1.74 pd=9.16 ps=13.74
-nrd=0.03625 nrs=0.03625
+ad=1.392 as=2.088 pd=9.96 ps=14.94
+nrd=0.0302 nrs=0.0302
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

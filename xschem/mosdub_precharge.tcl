@@ -9,21 +9,25 @@
 
 source [file join [file dirname [info script]] schematic.tcl]
 
-proc device {x y name model L W nf reason} {
-    emit "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=$L W=$W nf=$nf mult=1 $::area sa=0 sb=0 sd=0 model=$model spiceprefix=X}"
+proc device {x y name model L W nf reason {mult 1}} {
+    emit "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=$L W=$W nf=$nf mult=$mult $::area sa=0 sb=0 sd=0 model=$model spiceprefix=X}"
     text [expr {$x + 70}] [expr {$y - 20}] $reason
 }
 
 # Place a column of devices, top first
-# Each entry is {name model L W nf {D net G net S net B net} reason}. A top
-# or bottom net of "" means that the column ends in a label, not a rail.
+# Each entry is {name model L W nf {D net G net S net B net} reason ?mult?}.
+# A top or bottom net of "" means that the column ends in a label, not a
+# rail.
 proc column {x top_y bottom_y top_net bottom_net stack} {
     set pitch [expr {double($bottom_y - $top_y) / ([llength $stack] + 1)}]
     set previous_y $top_y
     set previous_net $top_net
     set index 0
     foreach entry $stack {
-        lassign $entry name model L W nf nets reason
+        lassign $entry name model L W nf nets reason mult
+        if {$mult eq ""} {
+            set mult 1
+        }
         set y [expr {int($top_y + $pitch * ($index + 1))}]
         if {[string match pfet* $model]} {
             set top_pin S
@@ -47,7 +51,7 @@ proc column {x top_y bottom_y top_net bottom_net stack} {
         if {$index > 0} {
             label [expr {$x + 20}] [expr {int(double($previous_y + $y - 30) / 2)}] $top 1
         }
-        device $x $y $name $model $L $W $nf $reason
+        device $x $y $name $model $L $W $nf $reason $mult
         wire [expr {$x - 60}] $y [expr {$x - 20}] $y [dict get $nets G]
         label [expr {$x - 60}] $y [dict get $nets G]
         wire [expr {$x + 20}] $y [expr {$x + 50}] $y [dict get $nets B]
@@ -94,11 +98,15 @@ set H pfet_01v8_hvt
 
 # Draw the switch and well selection
 text 0 -1000 "Switch and well selection. The well follows the higher of VIN and VOUT, and VIN while the switch is on." 0.3
-rail -20 1020 -900 VIN
+rail -20 2020 -900 VIN
 rail -20 20 -500 VOUT
+rail 1980 2020 -500 VOUT
 column 0 -900 -500 VIN VOUT [list \
-    [list Msw $H 0.15 2000 200 {S VIN D VOUT G gate B well} \
-        "hvt 2000/0.15 um: 10 um fingers charge 4.7 nF to VIN - 0.1 V in about 1.2 us at ss, 0 C, 1.1 V, and hvt leaks about 3 nA off at ff, 70 C"]]
+    [list Msw_a $H 0.15 1000 100 {S VIN D VOUT G gate B well} \
+        "hvt 1000/0.15 um in 10 um fingers, twice, half of the switch. The 4000 um lift 4.7 nF to 0.85 V within 1 us at ss, 0 C, 1.1 V, and leak under 10 nA off at ff, 70 C" 2]]
+column 2000 -900 -500 VIN VOUT [list \
+    [list Msw_b $H 0.15 1000 100 {S VIN D VOUT G gate B well} \
+        "the other half. ngspice's default binning takes the whole width of a device, and its hvt bins end near 1000 um" 2]]
 column 500 -900 -500 VIN "" [list \
     [list Mwell_in $P 0.15 2 1 {S VIN D well G VOUT B well} \
         "2/0.15 um, well to VIN while VIN is higher"]]
@@ -116,10 +124,10 @@ rail -20 1420 400 GND
 column 0 -200 400 well GND [list \
     [list Mpull_gate $P 0.3 0.5 1 {S well D gate G gate_b B well} \
         "0.5/0.3 um, weak pull-up, long so that the pull-down stack wins"] \
-    [list Mon_a $N 0.15 0.42 1 {D gate G PRECHARGE S on_mid B GND} \
-        "0.42/0.15 um, minimum, the weak stack slows the gate fall to soften the inrush"] \
-    [list Mon_b $N 0.15 0.42 1 {D on_mid G charging S GND B GND} \
-        "0.42/0.15 um, matched to Mon_a"]]
+    [list Mon_a $N 0.15 2 1 {D gate G PRECHARGE S on_mid B GND} \
+        "2/0.15 um, pulls the gate down in about 50 ns at ss, 0 C, so the switch is on for most of the two TICKDs"] \
+    [list Mon_b $N 0.15 2 1 {D on_mid G charging S GND B GND} \
+        "2/0.15 um, matched to Mon_a"]]
 column 700 -200 400 well GND [list \
     [list Mpull_gate_b $P 0.3 0.5 1 {S well D gate_b G gate B well} \
         "0.5/0.3 um, matched to Mpull_gate"] \
@@ -149,6 +157,12 @@ column 1400 1700 2300 VOUT GND [list \
     [list Msink_x $N 1 0.42 1 {D x G bias S GND B GND} \
         "0.42/1 um, one finger of the mirror, a quarter of the reference"]]
 rail 1380 1420 2300 GND
+emit "C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2000 0 0 {name=Cx model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}"
+text 1760 1980 "5 x 5 um, about 60 fF. Holds x against the gate of Mdiode over its well at VOUT, which lifted x with a fast VOUT and tripped the detector at 0.5 V."
+wire 1700 1970 1700 1940 x
+label 1700 1940 x 1
+wire 1700 2030 1700 2060 GND
+label 1700 2060 GND 1
 column 2100 700 1500 VIN GND [list \
     [list Msense $P 0.5 2 1 {S VIN D sense_mid G x B VIN} \
         "2/0.5 um, a quarter of Mdiode"] \
