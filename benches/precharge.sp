@@ -59,7 +59,7 @@ xgate_c charged_c 0 0 vin_c vin_c gate_out_c sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vin_a) v(out_a) v(precharge_a) v(charged_a) i(vsense_out_a)
+save v(xdut_a.gate) v(vin_a) v(out_a) v(precharge_a) v(charged_a) i(vsense_out_a)
 + v(vin_b) v(out_b) v(precharge_b) v(charged_b) i(vsense_out_b)
 + v(charged_c) i(vsense_in_c) i(vsense_out_c)
 
@@ -83,6 +83,8 @@ let charged_rise = rise_after(v(charged_a), half, precharge_rise)
 let inrush = -i(vsense_out_a)
 let inrush_peak = vecmax(inrush * window(0, 2.6u))
 echo "start: PRECHARGE rises at $&precharge_rise s, CHARGED at $&charged_rise s"
+* Time the switch's gate to a tenth of VIN
+let gate_low = fall_after(v(xdut_a.gate), 0.2 * half, precharge_rise)
 
 * Look for CHARGED falling back while PRECHARGE is still high
 let charged_drop = fall_after(v(charged_a), half, charged_rise)
@@ -112,6 +114,10 @@ if charged_rise < run_end
   echo "charged_time_ns = $&charged_time_ns"
   echo "charged_level_v = $&charged_level_v"
   echo "charged_gap_mv = $&charged_gap_mv"
+end
+if gate_low < run_end
+  let gate_low_ns = 1e9 * (gate_low - precharge_rise)
+  echo "gate_low_ns = $&gate_low_ns"
 end
 let inrush_peak_ma = 1e3 * inrush_peak
 echo "inrush_peak_ma = $&inrush_peak_ma"

@@ -116,8 +116,6 @@ Drivers
 =============================  ===========  ==========  ===================  ===================
 Figure                         ss_cold_1v4  ff_hot_1v1  ss_res_low_cap_high  ff_res_high_cap_low
 =============================  ===========  ==========  ===================  ===================
-Figure                         ss_cold_1v4  ff_hot_1v1  ss_res_low_cap_high  ff_res_high_cap_low
-=============================  ===========  ==========  ===================  ===================
 Plate skew, A                  0.17 ns      0.08 ns     0.46 ns              0.05 ns
 Plate skew, B                  0.19 ns      0.25 ns     0.31 ns              0.25 ns
 Plate fall 80% to 20%, A       4.29 ns      0.74 ns     0.73 ns              5.09 ns

@@ -186,7 +186,7 @@ Findings measured on the first release
        binning modes.
      - ``make modelcheck`` runs every leaf in plain ngspice at five corners
        and both modes. It later caught the 4 um NMOS of the A plate drivers
-       and the 2000 um precharge switch, now 4.8 um and four devices of
+       and the 2000 um precharge switch, now 4.8 um and two devices of
        1000 um (doc/failures/total-width-bins.rst).
    * - M9
      - XCref was sized for 1 pF, while TAP carries 1.40 pF, which gave

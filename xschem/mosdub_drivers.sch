@@ -861,7 +861,7 @@ C {devices/lab_pin.sym} 2380 710 2 0 {name=l219 lab=PLATEA1}
 C {devices/lab_pin.sym} 2340 740 0 0 {name=l220 lab=a1_gn}
 C {devices/lab_pin.sym} 2380 770 2 0 {name=l221 lab=GND}
 C {devices/lab_pin.sym} 2380 740 2 0 {name=l222 lab=GND}
-T {Weak last NMOS for a 10 ns to 14 ns fall. The core NMOS then holds its node, and the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold. 4.8 um, not 4 um, because ngspice's default binning by total width fails the model check at 4 um at ss} 2300 790 0 0 0.2 0.2 {}
+T {Weak last NMOS, 4.8 um, so the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold (backward charge now 0.53% there, drivers bench). 4.8 um, not 4 um, because ngspice's default binning by total width fails the model check at 4 um at ss} 2300 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 740 0 0 {name=MPa1o
 L=0.15
 W=31.5
@@ -996,7 +996,7 @@ C {devices/lab_pin.sym} 2380 970 2 0 {name=l251 lab=PLATEA2}
 C {devices/lab_pin.sym} 2340 1000 0 0 {name=l252 lab=a2_gn}
 C {devices/lab_pin.sym} 2380 1030 2 0 {name=l253 lab=GND}
 C {devices/lab_pin.sym} 2380 1000 2 0 {name=l254 lab=GND}
-T {Weak last NMOS for a 10 ns to 14 ns fall. The core NMOS then holds its node, and the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold} 2300 1050 0 0 0.2 0.2 {}
+T {Weak last NMOS, 4.8 um, so the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold (backward charge now 0.53% there, drivers bench). 4.8 um, not 4 um, because ngspice's default binning by total width fails the model check at 4 um at ss} 2300 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 1000 0 0 {name=MPa2o
 L=0.15
 W=31.5
@@ -1197,7 +1197,7 @@ C {devices/lab_pin.sym} 2380 1490 2 0 {name=l299 lab=PLATEB1}
 C {devices/lab_pin.sym} 2340 1520 0 0 {name=l300 lab=b1_gn}
 C {devices/lab_pin.sym} 2380 1550 2 0 {name=l301 lab=GND}
 C {devices/lab_pin.sym} 2380 1520 2 0 {name=l302 lab=GND}
-T {Weak last NMOS for a 10 ns to 14 ns fall. The core NMOS then holds its node, and the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold} 2300 1570 0 0 0.2 0.2 {}
+T {Weak last NMOS, 16 um, so the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold (backward charge now 0.53% there, drivers bench)} 2300 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 1520 0 0 {name=MPb1o
 L=0.15
 W=126
@@ -1332,7 +1332,7 @@ C {devices/lab_pin.sym} 2380 1750 2 0 {name=l331 lab=PLATEB2}
 C {devices/lab_pin.sym} 2340 1780 0 0 {name=l332 lab=b2_gn}
 C {devices/lab_pin.sym} 2380 1810 2 0 {name=l333 lab=GND}
 C {devices/lab_pin.sym} 2380 1780 2 0 {name=l334 lab=GND}
-T {Weak last NMOS for a 10 ns to 14 ns fall. The core NMOS then holds its node, and the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold} 2300 1830 0 0 0.2 0.2 {}
+T {Weak last NMOS, 16 um, so the falling plate no longer leads the rising one, which drove charge back through the lvt switches at ss_cold (backward charge now 0.53% there, drivers bench)} 2300 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 1780 0 0 {name=MPb2o
 L=0.15
 W=126

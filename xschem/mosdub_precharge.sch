@@ -20,7 +20,7 @@ N 1980 -500 2020 -500 {lab=VOUT}
 C {devices/lab_pin.sym} 1980 -500 0 0 {name=l3 sig_type=std_logic lab=VOUT}
 N 20 -900 20 -730 {lab=VIN}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -700 0 0 {name=Msw_a L=0.15 W=1000 nf=100 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {hvt 1000/0.15 um in 10 um fingers, twice, half of the switch. The 4000 um lift 4.7 nF to 0.85 V within 1 us at ss, 0 C, 1.1 V, and leak under 10 nA off at ff, 70 C} 70 -720 0 0 0.2 0.2 {}
+T {hvt 1000/0.15 um in 10 um fingers, twice, half of the switch. The 4000 um charge 4.7 nF to 25 mV below VIN in 483 ns at ss, 0 C, 1.1 V, and the idle block draws 10 nA from VIN at ff, 70 C, 1.4 V (precharge bench)} 70 -720 0 0 0.2 0.2 {}
 N -60 -700 -20 -700 {lab=gate}
 C {devices/lab_pin.sym} -60 -700 0 0 {name=l4 sig_type=std_logic lab=gate}
 N 20 -700 50 -700 {lab=well}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 50 -50 0 1 {name=l21 sig_type=std_logic lab=well}
 N 20 -20 20 70 {lab=gate}
 C {devices/lab_pin.sym} 20 25 0 1 {name=l22 sig_type=std_logic lab=gate}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mon_a L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2/0.15 um, pulls the gate down in about 50 ns at ss, 0 C, so the switch is on for most of the two TICKDs} 70 80 0 0 0.2 0.2 {}
+T {2/0.15 um, pulls the gate to a tenth of VIN in 39 ns at ss, 0 C, 1.1 V, so the switch is on for most of the two TICKDs} 70 80 0 0 0.2 0.2 {}
 N -60 100 -20 100 {lab=PRECHARGE}
 C {devices/lab_pin.sym} -60 100 0 0 {name=l23 sig_type=std_logic lab=PRECHARGE}
 N 20 100 50 100 {lab=GND}

@@ -103,7 +103,7 @@ rail -20 20 -500 VOUT
 rail 1980 2020 -500 VOUT
 column 0 -900 -500 VIN VOUT [list \
     [list Msw_a $H 0.15 1000 100 {S VIN D VOUT G gate B well} \
-        "hvt 1000/0.15 um in 10 um fingers, twice, half of the switch. The 4000 um lift 4.7 nF to 0.85 V within 1 us at ss, 0 C, 1.1 V, and leak under 10 nA off at ff, 70 C" 2]]
+        "hvt 1000/0.15 um in 10 um fingers, twice, half of the switch. The 4000 um charge 4.7 nF to 25 mV below VIN in 483 ns at ss, 0 C, 1.1 V, and the idle block draws 10 nA from VIN at ff, 70 C, 1.4 V (precharge bench)" 2]]
 column 2000 -900 -500 VIN VOUT [list \
     [list Msw_b $H 0.15 1000 100 {S VIN D VOUT G gate B well} \
         "the other half. ngspice's default binning takes the whole width of a device, and its hvt bins end near 1000 um" 2]]
@@ -125,7 +125,7 @@ column 0 -200 400 well GND [list \
     [list Mpull_gate $P 0.3 0.5 1 {S well D gate G gate_b B well} \
         "0.5/0.3 um, weak pull-up, long so that the pull-down stack wins"] \
     [list Mon_a $N 0.15 2 1 {D gate G PRECHARGE S on_mid B GND} \
-        "2/0.15 um, pulls the gate down in about 50 ns at ss, 0 C, so the switch is on for most of the two TICKDs"] \
+        "2/0.15 um, pulls the gate to a tenth of VIN in 39 ns at ss, 0 C, 1.1 V, so the switch is on for most of the two TICKDs"] \
     [list Mon_b $N 0.15 2 1 {D on_mid G charging S GND B GND} \
         "2/0.15 um, matched to Mon_a"]]
 column 700 -200 400 well GND [list \

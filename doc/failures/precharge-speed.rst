@@ -13,8 +13,8 @@ startup bench precharged the output to 0.007 V at ss_cold and 0.35 V at tt,
 and start-up at ss_cold took 24.7 us against the architecture's budget of
 20 us.
 
-Mon_a and Mon_b are now 2 um, which pulls the gate down in about 40 ns at
-ss_cold, and the switch is 4000 um, still hvt so that it leaks under 10 nA
+Mon_a and Mon_b are now 2 um, which pulls the gate to a tenth of VIN in
+39 ns at ss_cold (``precharge`` bench), and the switch is 4000 um, still hvt so that it leaks under 10 nA
 at ff_hot. The faster output then showed a second fault. Mdiode's gate sits
 over its own n-well at VOUT, and that capacitance carried x up with VOUT
 faster than the detector's tens of nA could pull it back, so CHARGED rose

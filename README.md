@@ -38,7 +38,7 @@ RANGE─►│        ▲ ABOVE, VALID                                          
 
 After EN rises, mosdub_ctrl raises PRECHARGE on the second TICKD. mosdub_precharge then connects VIN to VOUT through a 4000 um switch, but only while its detector sees VOUT below VIN, and raises CHARGED once VOUT is within a few tens of millivolts of VIN. The precharge ends on the first TICKD that reads CHARGED, or after two TICKDs, whichever comes first, and the pump then runs on every decision until the comparator gives a valid ABOVE. At tt and ss_cold the two TICKDs end it first. The switch's gate then rises over some hundreds of nanoseconds, so the output goes on rising towards VIN while the pump starts. With the output still charged, the detector keeps the switch off, so a re-enable costs the output nothing.
 
-The switch draws its charge from the cell's pin capacitor in a peak of up to 199 mA at ff_hot (17 mA at ss_cold, 74 mA at tt), from `signoff sim signoff/mosdub.toml precharge` on the schematic at each corner, with the cell model's 1 uF at the pin. Keep VIN's decoupling close to the block.
+The switch draws its charge from the cell's pin capacitor in a peak of up to 199 mA at ff_hot and 1.4 V (17 mA at ss_cold and 1.1 V, 74 mA at tt and 1.2 V), from `signoff sim signoff/mosdub.toml precharge` on the schematic at each corner, with the cell model's 1 uF at the pin. Halving that bench's 0.5 ns step limit moved the peak by less than 0.1% at ff_hot and ss_cold. Keep VIN's decoupling close to the block.
 
 The control logic is 247 transistors of sky130_fd_sc_hd cells (4 dfrtp, 3 dfxtp and 9 gates), against 459 in v0.1, because its kit cells are simulated in every whole-regulator run.
 
