@@ -21,16 +21,12 @@ its limit. A mean may move by less than 0.5 mV, the ripple by less than
 1 mV, an efficiency by less than 0.3 points, the start-up time by less than
 0.2 us, and the packets per decision and the late flips not at all.
 
-The study was run once on 2026-12-25 (``tclsh scripts/convergence.tcl
--benches function`` and then ``-benches startup``). The function runs were
-made before the precharge switch was widened (design review, M11), and every
-function case starts with the output charged, where that switch is off.
-Both benches ran with a last NMOS of 4 um in the A plate drivers, which is
-now 4.8 um (design review, M8), and the study was not run again after that
-change. Each bench ran at its corner's own supply: 1.2 V at tt,
-1.1 V at ss_cold and 1.4 V at ff_hot. Every figure converged. Each cell
-gives the figure with the step control of ``signoff/mosdub.toml`` and then
-with it halved.
+The study was run once on 2026-12-25 with ``make convergence``, on the
+design of commit 47d97f7, with nothing else running on the machine. The
+function bench ran at each corner's own supply, 1.2 V at tt, 1.1 V at
+ss_cold and 1.4 V at ff_hot. The startup bench ran at 1.1 V at every corner,
+the supply of its row. Every figure converged. Each cell gives the figure
+with the step control of ``signoff/mosdub.toml`` and then with it halved.
 
 Function bench
 ~~~~~~~~~~~~~~
@@ -38,52 +34,49 @@ Function bench
 ==========================  ==============  ================  ================  ================
 Figure                      Change allowed  tt                ss_cold           ff_hot
 ==========================  ==============  ================  ================  ================
-Mean, high range, 150 uA    0.5 mV          1.8064, 1.8064 V  1.8044, 1.8046 V  1.8102, 1.8102 V
-Mean, high range, no load   0.5 mV          1.8135, 1.8135 V  1.8113, 1.8115 V  1.8172, 1.8172 V
-Mean, low range, 20 uA      0.5 mV          1.8051, 1.8052 V  1.8048, 1.8049 V  1.8055, 1.8055 V
-Mean, low range, no load    0.5 mV          1.8057, 1.8058 V  1.8053, 1.8054 V  1.8060, 1.8060 V
-Ripple, high range, 150 uA  1 mV            9.18, 9.18 mV     5.091, 5.044 mV   16.09, 16.09 mV
-Efficiency, high range      0.3 points      71.94, 71.94 %    77.06, 77.06 %    61.86, 61.86 %
-Efficiency, low range       0.3 points      63.04, 63.04 %    69.01, 68.98 %    51.02, 51.03 %
+Mean, high range, 150 uA    0.5 mV          1.8065, 1.8065 V  1.8045, 1.8045 V  1.8103, 1.8103 V
+Mean, high range, no load   0.5 mV          1.8135, 1.8135 V  1.8114, 1.8114 V  1.8173, 1.8173 V
+Mean, low range, 20 uA      0.5 mV          1.8051, 1.8051 V  1.8048, 1.8049 V  1.8055, 1.8055 V
+Mean, low range, no load    0.5 mV          1.8057, 1.8058 V  1.8053, 1.8054 V  1.8061, 1.8061 V
+Ripple, high range, 150 uA  1 mV            9.174, 9.175 mV   5.111, 5.109 mV   15.93, 15.93 mV
+Efficiency, high range      0.3 points      71.94, 71.93 %    77.05, 77.04 %    61.87, 61.87 %
+Efficiency, low range       0.3 points      62.93, 62.92 %    68.98, 69.10 %    50.97, 50.97 %
 Packets per decision        none            1, 1              1, 1              1, 1
 Late flips                  none            0, 0              0, 0              0, 0
 ==========================  ==============  ================  ================  ================
 
-The ripple at ss_cold moved most, by 0.047 mV. No mean moved by more than
-0.2 mV and no efficiency by more than 0.03 points.
+The low-range efficiency at ss_cold moved most, by 0.12 points. No mean
+moved by more than 0.1 mV and no ripple by more than 0.002 mV.
 
 Startup bench
 ~~~~~~~~~~~~~
 
-==============================  ==============  ==============  ===============  ===============
-Figure                          Change allowed  tt              ss_cold          ff_hot
-==============================  ==============  ==============  ===============  ===============
-Enable to 1.75 V                0.2 us          6.07, 6.07 us   13.98, 13.98 us  2.527, 2.527 us
-Output when the precharge ends  none            1.194, 1.194 V  0.520, 0.520 V   1.392, 1.392 V
-Lowest output on re-enable      none            1.798, 1.798 V  1.798, 1.798 V   1.798, 1.798 V
-==============================  ==============  ==============  ===============  ===============
+==============================  ==============  ===============  ===============  ===============
+Figure                          Change allowed  tt               ss_cold          ff_hot
+==============================  ==============  ===============  ===============  ===============
+Enable to 1.75 V                0.2 us          8.944, 8.944 us  13.95, 13.95 us  7.539, 7.539 us
+Lowest output on re-enable      0.5 mV          1.797, 1.797 V   1.798, 1.798 V   1.785, 1.785 V
+Output when the precharge ends  none            1.062, 1.062 V   0.520, 0.520 V   1.094, 1.094 V
+==============================  ==============  ===============  ===============  ===============
 
-The study compares only the start-up time. The other two figures are
-copied from the same runs' logs.
+The study compares the start-up time and the lowest output on re-enable.
+The output when the precharge ends is copied from the same runs' logs.
 
 CPU
 ~~~
 
-The six runs of each bench ran side by side, the function runs beside the
-end of a clean-clone CI run and the startup runs beside a whole ``signoff
-run`` of the regulator and the no-load check, with the machine loaded to up
-to twice its 8 cores. Their times are wall times, so they count only as
-ratios. Halving the step control made the function bench 1.20 to 1.33 times
-as long, and the startup bench's start from a discharged output 1.25 to 1.36
-times.
+The six runs of each bench ran side by side, on 6 of the 8 cores. Each time
+below is the sum of the times of a run's ngspice runs, as its bench printed
+them in its command.log. Halving the step control made the function bench
+1.30 to 1.45 times as long, and the startup bench 1.34 to 1.42 times.
 
 ====================  ===============  ===============  ===============
-Run, wall time        tt               ss_cold          ff_hot
+Run                   tt               ss_cold          ff_hot
 ====================  ===============  ===============  ===============
-function, as in CI    507 s            538 s            513 s
-function, halved      631 s            716 s            617 s
-startup, as in CI     1191 s           1653 s           912 s
-startup, halved       1484 s           2164 s           1230 s
+function, as in CI    368 s            400 s            378 s
+function, halved      495 s            579 s            492 s
+startup, as in CI     332 s            476 s            306 s
+startup, halved       473 s            673 s            410 s
 ====================  ===============  ===============  ===============
 
 No-load mean against a full-length run
@@ -117,8 +110,8 @@ droops by 0.41 mV a microsecond, and a high-range interval lasts about
 
 Every no-load mean of the high range in the function and regulation
 benches is therefore taken from the larger packet, and reads up to about
-4 mV high at tt. In the first clean-clone CI run of this revision every
-no-load mean of the high range lay at least 2.5 mV above 1.800 V, where a
+4 mV high at tt. In the clean-clone CI run of commit 6ac919a every
+no-load mean of the high range lay at least 3.4 mV above 1.800 V, where a
 mean 3.9 mV lower would lie no further from 1.800 V, so the error rows read
 pessimistically.
 The real-number model of the next release is to give the no-load interval

@@ -240,8 +240,9 @@ Findings measured on the first release
        the output by 10.3 mV, against 18.3 mV for the first packet of a
        short case.
      - Error rows read high
-     - None yet. Every high-range no-load mean in CI lies more than 2.5 mV
-       above 1.800 V, so the rows read pessimistically. The model of the
+     - None yet. In the clean-clone CI run of commit 6ac919a every
+       high-range no-load mean lay at least 3.4 mV above 1.800 V, so the
+       rows read pessimistically. The model of the
        next release gives the no-load interval at every corner.
      - ``make noload-check`` (doc/convergence.rst).
 

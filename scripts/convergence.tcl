@@ -8,7 +8,22 @@
 set limits {
     mean_high_full_v 0.0005 mean_high_noload_v 0.0005 mean_low_noload_v 0.0005 mean_low_full_v 0.0005
     ripple_high_mv 1.0 efficiency_high_pct 0.3 efficiency_low_pct 0.3
-    packets_max 0 late_flips 0 time_us 0.2
+    packets_max 0 late_flips 0 time_us 0.2 reenable_min_v 0.0005
+}
+
+# Name the figures that each bench must print
+set expected {
+    function {mean_high_full_v mean_high_noload_v mean_low_full_v mean_low_noload_v
+        ripple_high_mv efficiency_high_pct efficiency_low_pct packets_max late_flips}
+    startup {time_us reenable_min_v}
+}
+
+# Run each bench at its row's condition
+# The startup row is specified at 1.1 V at every corner, and the function
+# rows at each corner's own supply.
+set conditions {
+    function {}
+    startup {--at vdd=1.1}
 }
 set corners {tt ss_cold ff_hot}
 set benches {function startup}
@@ -26,13 +41,17 @@ foreach {option value} $argv {
 # Start one bench at one corner
 proc start {bench corner} {
     puts "convergence: starting $bench at $corner"
-    set command [list signoff sim sweeps/convergence.toml $bench --corner $corner --out build/convergence/${bench}_$corner]
+    set kind [lindex [split $bench _] 0]
+    set command [list signoff sim sweeps/convergence.toml $bench --corner $corner --out build/convergence/${bench}_$corner \
+        {*}[dict get $::conditions $kind]]
     return [open |[concat $command [list 2>@1]] r]
 }
 
 # Read the figures of a finished run
 # signoff sim prints the "name = number" figures that the bench printed.
-proc finish {channel bench corner started} {
+# Runs finish in any order, so a run's time is the sum of the ngspice times
+# in its bench's command.log, not the wall time to its reading.
+proc finish {channel bench corner} {
     set output [read $channel]
     if {[catch {close $channel}]} {
         puts $output
@@ -42,8 +61,21 @@ proc finish {channel bench corner started} {
     foreach {match name value} [regexp -all -inline {([A-Za-z_]+)\s*=\s*([-+0-9.eE]+)} $output] {
         dict set figures $name $value
     }
-    dict set figures wall_s [expr {[clock seconds] - $started}]
-    puts "convergence: $bench at $corner done in [dict get $figures wall_s] s"
+    set logs [glob -nocomplain build/convergence/${bench}_$corner/spec/*/*/command.log]
+    if {[llength $logs] == 0} {
+        error "convergence: $bench at $corner left no command.log"
+    }
+    set seconds 0.0
+    foreach log $logs {
+        set file [open $log r]
+        set text [read $file]
+        close $file
+        foreach {match value} [regexp -all -inline {took ([0-9.]+) s} $text] {
+            set seconds [expr {$seconds + $value}]
+        }
+    }
+    dict set figures run_s [format %.0f $seconds]
+    puts "convergence: $bench at $corner done, its ngspice runs took [dict get $figures run_s] s"
     return $figures
 }
 
@@ -51,18 +83,17 @@ proc finish {channel bench corner started} {
 set failed 0
 set rows {}
 foreach bench $benches {
-    set started [clock seconds]
     foreach corner $corners {
         set channel(normal,$corner) [start ${bench}_normal $corner]
         set channel(fine,$corner) [start ${bench}_fine $corner]
     }
     foreach corner $corners {
-        set base [finish $channel(normal,$corner) ${bench}_normal $corner $started]
-        set halved [finish $channel(fine,$corner) ${bench}_fine $corner $started]
-        dict for {name limit} $limits {
-            if {![dict exists $base $name]} continue
-            if {![dict exists $halved $name]} {
-                puts "convergence: ${bench}_fine at $corner printed no $name"
+        set base [finish $channel(normal,$corner) ${bench}_normal $corner]
+        set halved [finish $channel(fine,$corner) ${bench}_fine $corner]
+        foreach name [dict get $expected $bench] {
+            set limit [dict get $limits $name]
+            if {![dict exists $base $name] || ![dict exists $halved $name]} {
+                puts "convergence: $bench at $corner printed no $name"
                 set failed 1
                 continue
             }
@@ -72,7 +103,7 @@ foreach bench $benches {
             lappend rows [format "%-8s %-20s %12s %12s %10.4g %s" $corner $name \
                 [dict get $base $name] [dict get $halved $name] $change $verdict]
         }
-        lappend rows [format "%-8s %-20s %12s %12s" $corner "${bench}_wall_s" [dict get $base wall_s] [dict get $halved wall_s]]
+        lappend rows [format "%-8s %-20s %12s %12s" $corner "${bench}_run_s" [dict get $base run_s] [dict get $halved run_s]]
     }
 }
 
