@@ -90,31 +90,33 @@ level, long enough for whole settled packet intervals, and averages over
 them.
 
 ``make noload-check`` was run once on 2026-12-25 at tt and 1.2 V, with
-trim code 0, beside a whole ``signoff run`` of the regulator.
+trim code 0, on the design of commit 47d97f7. Its two ``signoff sim``
+commands ran side by side, and each long run took about 1,140 s.
 
 =====================  ================  ===============  ==========  =====================
 Range                  Short mean        Full-length      Difference  Long run
 =====================  ================  ===============  ==========  =====================
-High, both segments    1.81356 V         1.80966 V        +3.91 mV    2 packets in 60 us
-Low, segment A         1.80572 V         1.80556 V        +0.16 mV    16 packets in 60 us
+High, both segments    1.81346 V         1.80964 V        +3.82 mV    2 packets in 60 us
+Low, segment A         1.80573 V         1.80557 V        +0.17 mV    16 packets in 60 us
 =====================  ================  ===============  ==========  =====================
 
-The low range agrees. In the high range the short mean reads 3.9 mV high.
-In the full-length run the first packet, at 0.5 us, lifted the output by
-18.3 mV, and the second, after 39 us with no packet, by only 10.3 mV. The
-flying capacitors lose charge while the pump idles, so a packet after a
-long interval moves less than the first packet of a short case, whose
-flying capacitors start from the operating point. With no load the output
-droops by 0.41 mV a microsecond, and a high-range interval lasts about
-25 us to 40 us.
+The low range agrees. In the high range the short mean reads 3.8 mV high. In
+the full-length run the first packet, at 0.5 us, lifted the output by 18.4
+mV, and the second, after 39 us with no packet, by only 10.2 mV. Each lift
+is read from the run's table over 0.4 us after the phase flip, with the
+droop added back. The likely cause is that the flying capacitors lose charge
+while the pump idles, so that a packet after a long interval moves less than
+the first packet of a short case, whose flying capacitors start from the
+operating point. The run saved no flying-node voltage, so this was not read.
+With no load the output droops by 0.41 mV a microsecond, and a high-range
+interval lasts about 25 us to 40 us.
 
 Every no-load mean of the high range in the function and regulation
 benches is therefore taken from the larger packet, and reads up to about
 4 mV high at tt. In the clean-clone CI run of commit 6ac919a every
 no-load mean of the high range lay at least 3.4 mV above 1.800 V, where a
-mean 3.9 mV lower would lie no further from 1.800 V, so the error rows read
+mean 3.8 mV lower would lie no further from 1.800 V, so the error rows read
 pessimistically.
 The real-number model of the next release is to give the no-load interval
 at every corner.
 
-Each long run took about 2,750 s of wall time for 60 us.

@@ -236,8 +236,8 @@ Findings measured on the first release
        doc/failures/skew-bounce.rst.
    * - M14
      - Against a 60 us run with no load at tt, the short no-load mean of the
-       high range read 3.9 mV high. A packet after 39 us of idling lifted
-       the output by 10.3 mV, against 18.3 mV for the first packet of a
+       high range read 3.8 mV high. A packet after 39 us of idling lifted
+       the output by 10.2 mV, against 18.4 mV for the first packet of a
        short case.
      - Error rows read high
      - None yet. In the clean-clone CI run of commit 6ac919a every
