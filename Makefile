@@ -10,9 +10,9 @@ CTRL := build/ctrl/mosdub_ctrl.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists ctrl typical test unit signoff regulation convergence noload-check crossings modelcheck clean
+.PHONY: all netlists ctrl typical test unit signoff regulation convergence noload-check crossings modelcheck curves plots flow model-records schematic-records noise clean
 
-all: netlists ctrl build/step_window.spice build/netlist/mosdub_pump_block.spice build/layout/mosdub_pump.gds
+all: netlists ctrl build/step_window.spice build/netlist/mosdub_pump_block.spice build/layout/mosdub_pump.gds build/mosdub_ip.spice
 
 netlists: $(NETLISTS)
 
@@ -43,6 +43,19 @@ build/layout/mosdub_pump.gds: layout/mosdub_pump.tcl build/netlist/mosdub_core.s
 doc/mosdub_pump.png: build/layout/mosdub_pump.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py
 
+# Extract the pump for the IP netlist
+build/ip/mosdub_pump.spice: layout/extract_pump.tcl build/layout/mosdub_pump.gds
+	@mkdir -p $(dir $@)
+	@echo "extract mosdub_pump"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract_pump.tcl > build/ip/magic.log 2>&1 \
+		|| { echo "extract mosdub_pump: magic failed, see build/ip/magic.log"; exit 1; }
+	@test -s $@ || { echo "extract mosdub_pump: no netlist written, see build/ip/magic.log"; exit 1; }
+
+# Write the whole IP as one netlist
+build/mosdub_ip.spice: scripts/ip_netlist.tcl build/ip/mosdub_pump.spice $(NETLISTS) $(CTRL) spice/mosdub.spice spice/mosdub_pump.spice
+	@echo "write the IP netlist"
+	@tclsh scripts/ip_netlist.tcl
+
 # Write the step window of the whole-regulator benches
 build/step_window.spice: scripts/step_window.tcl
 	@mkdir -p $(dir $@)
@@ -69,8 +82,20 @@ test: unit signoff
 unit: all
 	@echo "test measurements"
 	@tclsh tests/measure.test
+	@echo "test trim script"
+	@tclsh tests/trim.test
+	@echo "test symbol"
+	@tclsh tests/symbol.test
+	@echo "test IP netlist"
+	@tclsh tests/ip_netlist.test
 	@echo "test bench library"
 	@tclsh tests/bench.test
+	@echo "test model block runs"
+	@tclsh tests/blocks.test
+	@echo "test real-number model"
+	@tclsh tests/model.test
+	@echo "test output spectrum"
+	@tclsh tests/spectrum.test
 	@echo "test pump sizing"
 	@tclsh tests/pump_sizing.test
 	@echo "test control logic"
@@ -114,6 +139,36 @@ crossings: all
 noload-check: all
 	signoff sim sweeps/convergence.toml noload_check --corner tt --out build/noload/high
 	signoff sim sweeps/convergence.toml noload_check_low --corner tt --out build/noload/low
+
+# Run the sweeps behind the datasheet's curves
+# It is too long for CI, so its results are recorded in doc/curves.rst.
+curves: all
+	tclsh scripts/curves.tcl
+
+# Plot the datasheet's curves from the records of make curves
+plots:
+	tclsh scripts/plots.tcl
+
+# Record what the model covers and CI does not
+# It is too long for CI, so its results are recorded in doc/model.rst.
+model-records: all
+	tclsh scripts/model_records.tcl
+
+# Run the regulation and start-up benches on the schematic
+# It is too long for CI, so its results are recorded in the datasheet.
+schematic-records: all
+	tclsh scripts/schematic_records.tcl
+
+# Estimate the noise of the trip level from .noise
+# It is an estimate outside CI, recorded in the datasheet.
+noise: netlists
+	@for corner in tt ss_cold ff_hot; do \
+		signoff sim sweeps/noise.toml noise --corner $$corner --out build/noise/$$corner || exit 1; \
+	done
+
+# Run the OpenROAD flow of the control logic in build/flow
+flow:
+	tclsh scripts/flow.tcl
 
 clean:
 	rm -rf build

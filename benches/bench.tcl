@@ -339,11 +339,13 @@ proc bench::run_cases {prefix options {pairs {}}} {
 # The part is trimmed once at 1.2 V and 27 C, high range, 150 uA, from one
 # untrimmed measurement of its mean output.
 proc bench::trim {} {
+    variable root
+    source [file join $root tools trim.tcl]
     set options [dict merge [step_options] {range 1 load 150e-6 pull 0 vstart 1.80 stop 4u
         vin 1.2 temp 27 code 0} [dict create saves [case_saves]]]
     set figures [case_figures [run trim_code0 $options] 150e-6]
     set mean [dict get $figures mean]
-    set code [measure::trim_code $mean 1.800 [expr {0.6 / 76}]]
+    set code [::trim::code $mean]
     say [format "untrimmed %.4f V at the trim condition, code %d" $mean $code]
     return [dict create untrimmed $mean code $code]
 }

@@ -32,7 +32,9 @@ Review of the first plan
        flows the wrong way through a core switch at a flip as a share of the
        forward charge (own row ``backward_charge``, at most 1%). The plate
        skew is still printed. ``efficiency_high`` and ``efficiency_low`` in
-       the ``regulation`` bench.
+       the ``regulation`` bench. The real-number model has no term for this
+       loss, so a residue would show in ``model_agreement`` (the ``model``
+       bench, at most 3 points).
    * - 2
      - Tap lag lets one decision fire two packets (ff_hot, 1.4 V, 150 uA), so
        the ripple reaches 32 mV to 41 mV.
@@ -65,7 +67,11 @@ Review of the first plan
      - Ripple row
      - One toggle enable flips both phases on the same TICKD.
      - Control logic testbench (``tests/ctrl_tb.sv``, on the RTL and on the
-       synthesised netlist), ``packets_max`` and the ``ripple`` row.
+       synthesised netlist), ``packets_max`` and the ``ripple`` row. The
+       ``logic`` bench checks every PHASE_B flip against the rule in a loop
+       closed by the model (``logic_bench``), and the planted fault
+       ``tests/faults/ctrl_late_phase_b.patch``, this very slip, must fail
+       it.
    * - 6
      - The trim span has no room for a centre shift at a corner.
      - trim_span row
@@ -242,9 +248,10 @@ Findings measured on the first release
      - Error rows read high
      - None yet. In the clean-clone CI run of commit 6ac919a every
        high-range no-load mean lay at least 3.4 mV above 1.800 V, so the
-       rows read pessimistically. The model of the
-       next release gives the no-load interval at every corner.
-     - ``make noload-check`` (doc/convergence.rst).
+       rows read pessimistically. The real-number model gives the no-load
+       interval and mean at every corner.
+     - ``make noload-check`` (doc/convergence.rst). ``make model-records``
+       (doc/model.rst).
 
 Review of the revision after the first release
 ----------------------------------------------
@@ -266,7 +273,8 @@ Review of the revision after the first release
        ``mosdub_precharge`` (VOUT within about 0.1 V of VIN), with a backstop
        of two TICKDs. The pump then runs by default.
      - ``startup`` row at every corner. The control logic testbench starts
-       with no valid decision and no CHARGED.
+       with no valid decision and no CHARGED. The ``logic`` bench starts the
+       model from 0 V, with and without a reference (``logic_bench``).
    * - R2
      - Re-enabling with a charged output turns the precharge switch on
        backwards.
@@ -297,4 +305,7 @@ Review of the revision after the first release
      - The phase flops reset from the synchronised EN. EN low moves at most
        one packet a segment and leaves both phases at 0.
      - Control logic testbench (reset with unknown inputs, disable with a
-       phase high).
+       phase high). The ``logic`` bench runs the reset test in Icarus on the
+       RTL and on the synthesised netlist (``logic_reset``), and drops EN at
+       13 points of a TICKD period in the loop of the model
+       (``logic_bench``).

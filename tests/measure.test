@@ -248,22 +248,6 @@ test trim-falling {a threshold that falls with the code fails} -body {
     measure::trim_figures [thresholds 1.800 -0.00793] 1.800
 } -returnCodes error -match glob -result {*threshold falls*}
 
-test trim-code-low {a low output takes a positive code} -body {
-    measure::trim_code 1.7762 1.800 0.00793
-} -result 3
-
-test trim-code-high {a high output takes a negative code} -body {
-    measure::trim_code 1.8238 1.800 0.00793
-} -result -3
-
-test trim-code-clamped {codes stop at the ends of the range} -body {
-    list [measure::trim_code 1.5 1.800 0.00793] [measure::trim_code 2.1 1.800 0.00793]
-} -result {15 -16}
-
-test trim-code-bad-step {a step that is not positive fails} -body {
-    measure::trim_code 1.8 1.8 0.0
-} -returnCodes error -match glob -result {*not positive}
-
 # Pump decisions
 # A regulator with trip level 1.8 V, a lift of 10 mV a packet and a droop of
 # 1 mV a decision, stepped by hand.

@@ -588,16 +588,6 @@ proc measure::trim_figures {thresholds centre} {
         span_min [expr {min($span_above, $span_below)}] centre_error [expr {$middle - $centre}]]
 }
 
-# Trim code that brings a measured output nearest its target
-# The output rises by one step for each code, so the code moves against the error.
-proc measure::trim_code {output target step} {
-    if {$step <= 0.0} {
-        error "measure: trim step $step is not positive"
-    }
-    set code [expr {int(round(($target - $output) / $step))}]
-    return [expr {max(-16, min(15, $code))}]
-}
-
 # Print a figure as the sign-off tool reads it
 proc measure::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"

@@ -1,0 +1,171 @@
+# mosdub model records
+
+# The records that are too long for CI, from the real-number model with
+# the parameters of each corner's block runs: the no-load packet interval
+# at every corner, the output spectrum over 1.3 ms at 150 uA, and the
+# trimmed error of every code. The block runs are those of the model bench,
+# one signoff run a corner in a folder of its own.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools model.tcl]
+source [file join $root tools spectrum.tcl]
+source [file join $root tools trim.tcl]
+
+set folder [file join $root build model records]
+file mkdir $folder
+set corners {tt ss_cold ff_hot}
+set supplies {tt 1.2 ss_cold 1.1 ff_hot 1.4}
+
+# Say what the script is doing
+proc say {text} {
+    puts stderr "model_records: $text"
+}
+
+# Run the model bench at every corner
+# The three runs go in parallel, one folder each.
+set jobs {}
+foreach corner $corners {
+    set out [file join $folder $corner]
+    say "block runs at $corner"
+    lappend jobs $corner [open "|signoff sim [file join $root signoff mosdub.toml] model --corner $corner --out $out 2>@1" r]
+}
+set bench [dict create]
+foreach {corner channel} $jobs {
+    set text [read $channel]
+    if {[catch {close $channel} message]} {
+        error "model_records: the model bench failed at $corner ($message)\n$text"
+    }
+    if {![regexp -line "^model $corner: (.*)\$" $text -> line]} {
+        error "model_records: the model bench printed no figures at $corner"
+    }
+    foreach pair [split $line ,] {
+        lassign [split [string trim $pair] =] name value
+        dict set bench $corner $name $value
+    }
+}
+
+# Read each corner's parameters
+set parameters [dict create]
+foreach corner $corners {
+    set path [file join $folder $corner spec model $corner model_parameters.txt]
+    if {![file readable $path]} {
+        error "model_records: no parameters at $path"
+    }
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        if {[llength $line] == 2} {
+            dict set parameters $corner {*}$line
+        }
+    }
+    close $channel
+    if {[dict size [dict get $parameters $corner]] != 9} {
+        error "model_records: $path does not hold the nine parameters"
+    }
+}
+
+set report [open [file join $folder records.txt] w]
+proc record {text} {
+    global report
+    puts $report $text
+    puts $text
+}
+record "Records from the real-number model (model/mosdub.sv), with the parameters of each corner's block runs"
+record ""
+
+# Record the block runs and the agreement
+record "Block runs and agreement at each corner's own supply, 150 uA, high range, code 0"
+record [format "%-8s %9s %9s %9s %9s %8s %8s %8s %8s %9s %8s %8s %8s" corner pmos_a nmos_a pmos_b nmos_b \
+    fly_a fly_b top% bottom% offset_mv model% trans% pump_ua]
+foreach corner $corners {
+    set b [dict get $bench $corner]
+    record [format "%-8s %9.1f %9.1f %9.1f %9.1f %8.2f %8.2f %8.3f %8.3f %9.3f %8.2f %8.2f %8.1f" $corner \
+        [dict get $b pmos_a_ohm] [dict get $b nmos_a_ohm] [dict get $b pmos_b_ohm] [dict get $b nmos_b_ohm] \
+        [dict get $b fly_a_pf] [dict get $b fly_b_pf] [dict get $b top_ratio_pct] [dict get $b bottom_ratio_pct] \
+        [dict get $b offset_mv] [dict get $b efficiency_model_pct] [dict get $b efficiency_transistor_pct] \
+        [dict get $b pump_current_ua]]
+}
+record ""
+
+# Record the no-load packet interval
+# The model draws only the divider's 1 uA with no load, and leaves out the
+# comparator's current from VOUT, so its intervals are upper bounds.
+record "No-load packet interval and mean output, code 0, at each corner's own supply"
+record [format "%-8s %-6s %12s %10s %10s" corner range interval_us mean_v ripple_mv]
+foreach corner $corners {
+    foreach range {1 0} {
+        set name [expr {$range ? "high" : "low"}]
+        say "no load, $name range, $corner"
+        set figures [model::run [dict get $parameters $corner] steady [dict create vin [dict get $supplies $corner] \
+            load 0 range $range settle_us 50 window_us 400 tag _noload_${corner}_$name] $folder]
+        record [format "%-8s %-6s %12.2f %10.5f %10.2f" $corner $name [dict get $figures interval_us] \
+            [dict get $figures mean_v] [dict get $figures ripple_mv]]
+    }
+}
+record ""
+
+# Record the output spectrum
+# 65536 samples 20 ns apart, 1.31 ms, at 150 uA in the high range. The
+# tones are listed against the 5 MHz clock.
+foreach {corner vin} {tt 1.2 ff_hot 1.4} {
+    say "spectrum at $corner, $vin V"
+    set samples [file join $folder samples_$corner.txt]
+    model::run [dict get $parameters $corner] spectrum [dict create vin $vin load 150e-6 settle_us 20 \
+        window_us 1310.72 samples $samples tag _spectrum_$corner] $folder
+    set pairs [spectrum::amplitudes [spectrum::read_samples $samples] 20e-9]
+    set channel [open [file join $folder spectrum_$corner.csv] w]
+    puts $channel "frequency_hz,amplitude_dbv"
+    foreach {frequency amplitude} $pairs {
+        if {$frequency == 0.0} continue
+        puts $channel [format "%.1f,%.2f" $frequency [expr {20.0 * log10(max($amplitude, 1e-12))}]]
+    }
+    close $channel
+    record "Largest tones of the output at $corner, $vin V, 150 uA, high range, over 1.31 ms"
+    record [format "%12s %10s %12s" frequency_khz amplitude_mv over_5mhz]
+    foreach {frequency amplitude} [spectrum::tones $pairs 8] {
+        record [format "%12.1f %10.3f %12.4f" [expr {$frequency / 1e3}] [expr {1e3 * $amplitude}] [expr {$frequency / 5e6}]]
+    }
+    record ""
+}
+
+# Record the trimmed error of every code
+# For each code, the comparator offset is moved so that the untrimmed
+# output calls for that code. The part is trimmed from one untrimmed run at
+# 1.2 V and 150 uA, then run with its code at 1.1 V and 1.4 V in both
+# ranges at full load and no load. The switch resistances stay those of
+# 1.2 V, so the line figures are approximate.
+set step [expr {0.6 / 76}]
+set ratio [expr {76 / 228.5}]
+set base [dict get $parameters tt]
+say "untrimmed at tt"
+set centre [dict get [model::run $base steady {vin 1.2 load 150e-6 settle_us 10 window_us 20 tag _trim} $folder] mean_v]
+record "Trimmed error of every code at tt, worst of both ranges at full and no load, 1.1 V and 1.4 V"
+record [format "%5s %12s %5s %12s %12s" target untrimmed_v code worst_mv worst_case]
+set worst_all 0.0
+for {set target -16} {$target <= 15} {incr target} {
+    set shift [expr {(1.800 - $target * $step) - $centre}]
+    set offset [expr {[dict get $base OFFSET_V] + $shift * $ratio}]
+    set part [dict replace $base OFFSET_V $offset]
+    say "code $target"
+    set untrimmed [dict get [model::run $part steady {vin 1.2 load 150e-6 settle_us 10 window_us 20 tag _trim} $folder] mean_v]
+    set code [trim::code $untrimmed]
+    set worst 0.0
+    set worst_case ""
+    foreach vin {1.1 1.4} {
+        foreach {range load window} {1 150e-6 20 1 0 400 0 20e-6 40 0 0 400} {
+            set figures [model::run $part steady [dict create vin $vin load $load range $range code $code \
+                settle_us 10 window_us $window tag _trim] $folder]
+            set error [expr {1e3 * ([dict get $figures mean_v] - 1.800)}]
+            if {abs($error) > abs($worst)} {
+                set worst $error
+                set worst_case "${vin}V,[expr {$range ? "high" : "low"}],[expr {$load > 0 ? "full" : "none"}]"
+            }
+        }
+    }
+    if {abs($worst) > $worst_all} {
+        set worst_all [expr {abs($worst)}]
+    }
+    record [format "%5d %12.5f %5d %12.2f %12s" $target $untrimmed $code $worst $worst_case]
+}
+record [format "Largest trimmed error over the codes: %.2f mV" $worst_all]
+close $report
+say "records in [file join $folder records.txt]"
