@@ -10,7 +10,7 @@ CTRL := build/ctrl/mosdub_ctrl.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists ctrl typical test unit signoff regulation convergence noload-check crossings modelcheck curves plots flow model-records schematic-records noise clean
+.PHONY: all netlists ctrl typical test unit signoff regulation convergence noload-check crossings modelcheck curves plots flow model model-records schematic-records noise clean
 
 all: netlists ctrl build/step_window.spice build/netlist/mosdub_pump_block.spice build/layout/mosdub_pump.gds build/mosdub_ip.spice
 
@@ -148,6 +148,13 @@ curves: all
 # Plot the datasheet's curves from the records of make curves
 plots:
 	tclsh scripts/plots.tcl
+
+# Run the model at typical, 1.2 V and 150 uA in the high range
+# Its parameters default to the block runs at tt.
+model:
+	@mkdir -p build/model
+	@iverilog -g2012 -o build/model/typical.vvp model/mosdub.sv model/cases.sv rtl/mosdub_ctrl.sv
+	@vvp -n build/model/typical.vvp +case=steady +vin=1.2 +load=150e-6 | grep ' = '
 
 # Record what the model covers and CI does not
 # It is too long for CI, so its results are recorded in doc/model.rst.

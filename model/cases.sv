@@ -9,16 +9,17 @@
 //   +case=spectrum   VOUT every 20 ns over the window, into +samples=FILE
 //   +case=headroom   current into an output held at +vstart, pumping on
 //                    every TICKD because VREF is out of reach
+//   +case=startup    time from EN to 1.75 V, with +settle_us=0.2
 module mosdub_cases #(
-    parameter real PMOS_A_OHM = 1500.0,
-    parameter real NMOS_A_OHM = 1500.0,
-    parameter real PMOS_B_OHM = 375.0,
-    parameter real NMOS_B_OHM = 375.0,
-    parameter real FLY_A_F = 16.7e-12,
-    parameter real FLY_B_F = 66.7e-12,
-    parameter real TOP_RATIO = 0.005,
-    parameter real BOTTOM_RATIO = 0.008,
-    parameter real OFFSET_V = 0.0
+    parameter real PMOS_A_OHM = mosdub_typical::PMOS_A_OHM,
+    parameter real NMOS_A_OHM = mosdub_typical::NMOS_A_OHM,
+    parameter real PMOS_B_OHM = mosdub_typical::PMOS_B_OHM,
+    parameter real NMOS_B_OHM = mosdub_typical::NMOS_B_OHM,
+    parameter real FLY_A_F = mosdub_typical::FLY_A_F,
+    parameter real FLY_B_F = mosdub_typical::FLY_B_F,
+    parameter real TOP_RATIO = mosdub_typical::TOP_RATIO,
+    parameter real BOTTOM_RATIO = mosdub_typical::BOTTOM_RATIO,
+    parameter real OFFSET_V = mosdub_typical::OFFSET_V
 );
 
     real vin, vref, load, vout, vstart;
@@ -88,6 +89,18 @@ module mosdub_cases #(
         #1 dut.analog.start(vstart);
         #199 en = 1'b1;
         #(settle_us * 1e3 - 200.0);
+
+        if (name == "startup") begin
+            // Time the output to 1.75 V
+            while ($realtime < 200.0 + window_us * 1e3) begin
+                #10 dut.analog.advance();
+                if (dut.analog.capacitor >= 1.75) begin
+                    $display("time_us = %.4f", ($realtime - 200.0) * 1e-3);
+                    $finish;
+                end
+            end
+            fail("the output did not reach 1.75 V within the window");
+        end
 
         if (name == "spectrum") begin
             // Sample the output every 20 ns

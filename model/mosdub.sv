@@ -2,6 +2,21 @@
 
 `timescale 1ns / 1ps
 
+// Block runs at tt
+// The parameters' defaults, from the model bench at tt and 1.2 V with the
+// extracted pump (make model-records, 2026-12-25).
+package mosdub_typical;
+    localparam real PMOS_A_OHM = 1476.0;
+    localparam real NMOS_A_OHM = 654.6;
+    localparam real PMOS_B_OHM = 369.0;
+    localparam real NMOS_B_OHM = 163.7;
+    localparam real FLY_A_F = 16.76e-12;
+    localparam real FLY_B_F = 67.03e-12;
+    localparam real TOP_RATIO = 0.01078;
+    localparam real BOTTOM_RATIO = 0.00982;
+    localparam real OFFSET_V = 0.058e-3;
+endpackage
+
 // Analog part of the regulator
 // The doubler, its drivers, the divider, the comparator and the precharge,
 // in real numbers. The state advances at every event (a strobe, a TICKD, a
@@ -11,18 +26,18 @@
 module mosdub_analog #(
     // Output switch and recharge switch of each segment, from DC runs of
     // the drawn core devices at the corner (ohm)
-    parameter real PMOS_A_OHM = 1500.0,
-    parameter real NMOS_A_OHM = 1500.0,
-    parameter real PMOS_B_OHM = 375.0,
-    parameter real NMOS_B_OHM = 375.0,
+    parameter real PMOS_A_OHM = mosdub_typical::PMOS_A_OHM,
+    parameter real NMOS_A_OHM = mosdub_typical::NMOS_A_OHM,
+    parameter real PMOS_B_OHM = mosdub_typical::PMOS_B_OHM,
+    parameter real NMOS_B_OHM = mosdub_typical::NMOS_B_OHM,
     // Flying capacitance a side, from the extracted pump (F)
-    parameter real FLY_A_F = 16.7e-12,
-    parameter real FLY_B_F = 66.7e-12,
+    parameter real FLY_A_F = mosdub_typical::FLY_A_F,
+    parameter real FLY_B_F = mosdub_typical::FLY_B_F,
     // Parasitic ratios of the flying capacitors, from the extracted pump
-    parameter real TOP_RATIO = 0.005,
-    parameter real BOTTOM_RATIO = 0.008,
+    parameter real TOP_RATIO = mosdub_typical::TOP_RATIO,
+    parameter real BOTTOM_RATIO = mosdub_typical::BOTTOM_RATIO,
     // Comparator offset at its input, from the comparator block (V)
-    parameter real OFFSET_V = 0.0,
+    parameter real OFFSET_V = mosdub_typical::OFFSET_V,
     // Sub-step of the exponentials (ns)
     parameter real STEP_NS = 2.0
 ) (
@@ -44,9 +59,13 @@ module mosdub_analog #(
 
     // Design values
     // The ESR of the output capacitor drops 0.1 ohm times the packet
-    // current, under 0.1 mV, and is left out.
-    // The divider has 76 units below the tap and 152.5 above it at code 0,
-    // so the thresholds of codes -1 and 0 straddle 1.800 V.
+    // current, under 0.1 mV, and is left out. The divider has 76 units
+    // below the tap and 152.5 above it at code 0, so the thresholds of codes
+    // -1 and 0 straddle 1.800 V. The comparator resolves only from about
+    // 1.3 V on VOUT. The precharge path is the cell's 10 ohm and about as
+    // much in the switch, and the detector trips a few tens of millivolts
+    // below VIN. TICK is 7.7 ns wide and TICKD follows it by 14.5 ns, as
+    // drawn in the drivers.
     localparam real OUTPUT_F = 4.7e-9;
     localparam real UNIT_OHM = 7.93e3;
     localparam real UNITS_BELOW = 76.0;
@@ -89,11 +108,6 @@ module mosdub_analog #(
         real units;
         units = UNITS_ABOVE + $signed(code);
         return UNITS_BELOW / (UNITS_BELOW + units);
-    endfunction
-
-    // Threshold of the output for a code
-    function automatic real threshold(input logic [4:0] code);
-        return (vref + OFFSET_V) / ratio(code);
     endfunction
 
     // Relax a delivering node towards the output
@@ -270,15 +284,15 @@ endmodule
 // and the control logic as its RTL. load is the current that the chip draws
 // from VOUT, in amperes.
 module mosdub #(
-    parameter real PMOS_A_OHM = 1500.0,
-    parameter real NMOS_A_OHM = 1500.0,
-    parameter real PMOS_B_OHM = 375.0,
-    parameter real NMOS_B_OHM = 375.0,
-    parameter real FLY_A_F = 16.7e-12,
-    parameter real FLY_B_F = 66.7e-12,
-    parameter real TOP_RATIO = 0.005,
-    parameter real BOTTOM_RATIO = 0.008,
-    parameter real OFFSET_V = 0.0
+    parameter real PMOS_A_OHM = mosdub_typical::PMOS_A_OHM,
+    parameter real NMOS_A_OHM = mosdub_typical::NMOS_A_OHM,
+    parameter real PMOS_B_OHM = mosdub_typical::PMOS_B_OHM,
+    parameter real NMOS_B_OHM = mosdub_typical::NMOS_B_OHM,
+    parameter real FLY_A_F = mosdub_typical::FLY_A_F,
+    parameter real FLY_B_F = mosdub_typical::FLY_B_F,
+    parameter real TOP_RATIO = mosdub_typical::TOP_RATIO,
+    parameter real BOTTOM_RATIO = mosdub_typical::BOTTOM_RATIO,
+    parameter real OFFSET_V = mosdub_typical::OFFSET_V
 ) (
     input  real        VIN,
     output real        VOUT,

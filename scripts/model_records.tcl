@@ -13,6 +13,19 @@ source [file join $root tools trim.tcl]
 
 set folder [file join $root build model records]
 file mkdir $folder
+
+# Read the options
+# -reuse takes the block runs of an earlier run where they exist, and
+# -only runs some of the sections: blocks, noload, spectrum, codes, rows.
+set sections {blocks noload spectrum codes rows}
+set reuse 0
+foreach {option value} $argv {
+    switch -- $option {
+        -only {set sections $value}
+        -reuse {set reuse $value}
+        default {error "model_records: unknown option $option"}
+    }
+}
 set corners {tt ss_cold ff_hot}
 set supplies {tt 1.2 ss_cold 1.1 ff_hot 1.4}
 
@@ -26,15 +39,25 @@ proc say {text} {
 set jobs {}
 foreach corner $corners {
     set out [file join $folder $corner]
+    set log [file join $folder bench_$corner.txt]
+    if {$reuse && [file exists $log]} continue
     say "block runs at $corner"
     lappend jobs $corner [open "|signoff sim [file join $root signoff mosdub.toml] model --corner $corner --out $out 2>@1" r]
 }
-set bench [dict create]
 foreach {corner channel} $jobs {
     set text [read $channel]
     if {[catch {close $channel} message]} {
         error "model_records: the model bench failed at $corner ($message)\n$text"
     }
+    set log [open [file join $folder bench_$corner.txt] w]
+    puts $log $text
+    close $log
+}
+set bench [dict create]
+foreach corner $corners {
+    set log [open [file join $folder bench_$corner.txt] r]
+    set text [read $log]
+    close $log
     if {![regexp -line "^model $corner: (.*)\$" $text -> line]} {
         error "model_records: the model bench printed no figures at $corner"
     }
@@ -63,7 +86,7 @@ foreach corner $corners {
     }
 }
 
-set report [open [file join $folder records.txt] w]
+set report [open [file join $folder records_[join $sections _].txt] w]
 proc record {text} {
     global report
     puts $report $text
@@ -73,6 +96,7 @@ record "Records from the real-number model (model/mosdub.sv), with the parameter
 record ""
 
 # Record the block runs and the agreement
+if {"blocks" in $sections} {
 record "Block runs and agreement at each corner's own supply, 150 uA, high range, code 0"
 record [format "%-8s %9s %9s %9s %9s %8s %8s %8s %8s %9s %8s %8s %8s" corner pmos_a nmos_a pmos_b nmos_b \
     fly_a fly_b top% bottom% offset_mv model% trans% pump_ua]
@@ -85,10 +109,12 @@ foreach corner $corners {
         [dict get $b pump_current_ua]]
 }
 record ""
+}
 
 # Record the no-load packet interval
 # The model draws only the divider's 1 uA with no load, and leaves out the
 # comparator's current from VOUT, so its intervals are upper bounds.
+if {"noload" in $sections} {
 record "No-load packet interval and mean output, code 0, at each corner's own supply"
 record [format "%-8s %-6s %12s %10s %10s" corner range interval_us mean_v ripple_mv]
 foreach corner $corners {
@@ -102,10 +128,12 @@ foreach corner $corners {
     }
 }
 record ""
+}
 
 # Record the output spectrum
 # 65536 samples 20 ns apart, 1.31 ms, at 150 uA in the high range. The
 # tones are listed against the 5 MHz clock.
+if {"spectrum" in $sections} {
 foreach {corner vin} {tt 1.2 ff_hot 1.4} {
     say "spectrum at $corner, $vin V"
     set samples [file join $folder samples_$corner.txt]
@@ -126,6 +154,7 @@ foreach {corner vin} {tt 1.2 ff_hot 1.4} {
     }
     record ""
 }
+}
 
 # Record the trimmed error of every code
 # For each code, the comparator offset is moved so that the untrimmed
@@ -135,6 +164,7 @@ foreach {corner vin} {tt 1.2 ff_hot 1.4} {
 # 1.2 V, so the line figures are approximate.
 set step [expr {0.6 / 76}]
 set ratio [expr {76 / 228.5}]
+if {"codes" in $sections} {
 set base [dict get $parameters tt]
 say "untrimmed at tt"
 set centre [dict get [model::run $base steady {vin 1.2 load 150e-6 settle_us 10 window_us 20 tag _trim} $folder] mean_v]
@@ -167,5 +197,44 @@ for {set target -16} {$target <= 15} {incr target} {
     record [format "%5d %12.5f %5d %12.2f %12s" $target $untrimmed $code $worst $worst_case]
 }
 record [format "Largest trimmed error over the codes: %.2f mV" $worst_all]
+record ""
+}
+
+# Record the rows of the specification
+# Each corner is trimmed as the regulation bench trims it, from one
+# untrimmed run at 1.2 V and 150 uA, and then run as its rows ask: the
+# trimmed error at 1.1 V and 1.4 V, the ripple at 150 uA and 1.4 V, and
+# the efficiencies at 1.2 V. The start-up runs from 0 V at 1.1 V with no
+# load. The model has no threshold in its output switches, so its start-up
+# is optimistic.
+if {"rows" in $sections} {
+record "Rows of the specification from the model at each corner"
+record [format "%-8s %5s %12s %12s %10s %10s %10s %10s" corner code error_1v1_mv error_1v4_mv ripple_mv eff_high eff_low startup_us]
+foreach corner $corners {
+    set part [dict get $parameters $corner]
+    say "rows at $corner"
+    set untrimmed [dict get [model::run $part steady {vin 1.2 load 150e-6 settle_us 10 window_us 20 tag _rows} $folder] mean_v]
+    set code [trim::code $untrimmed]
+    set errors {}
+    foreach vin {1.1 1.4} {
+        set worst 0.0
+        foreach {range load window} {1 150e-6 20 1 0 400 0 20e-6 40 0 0 400} {
+            set figures [model::run $part steady [dict create vin $vin load $load range $range code $code \
+                settle_us 10 window_us $window tag _rows] $folder]
+            set error [expr {1e3 * ([dict get $figures mean_v] - 1.800)}]
+            if {abs($error) > abs($worst)} {
+                set worst $error
+            }
+        }
+        lappend errors $worst
+    }
+    set ripple [dict get [model::run $part steady [dict create vin 1.4 load 150e-6 code $code settle_us 10 window_us 20 tag _rows] $folder] ripple_mv]
+    set high [dict get [model::run $part steady [dict create vin 1.2 load 150e-6 code $code settle_us 10 window_us 20 tag _rows] $folder] efficiency_pct]
+    set low [dict get [model::run $part steady [dict create vin 1.2 load 20e-6 range 0 code $code settle_us 10 window_us 40 tag _rows] $folder] efficiency_pct]
+    set startup [dict get [model::run $part startup [dict create vin 1.1 load 0 code $code vstart 0 settle_us 0.2 window_us 30 tag _rows] $folder] time_us]
+    record [format "%-8s %5d %12.2f %12.2f %10.2f %10.2f %10.2f %10.2f" $corner $code {*}$errors $ripple $high $low $startup]
+}
+record ""
+}
 close $report
 say "records in [file join $folder records.txt]"

@@ -17,7 +17,7 @@ proc model::run {parameters name settings folder} {
     dict for {parameter value} $parameters {
         lappend command -Pmosdub_cases.$parameter=$value
     }
-    lappend command [file join $root model cases.sv] [file join $root model mosdub.sv] \
+    lappend command [file join $root model mosdub.sv] [file join $root model cases.sv] \
         [file join $root rtl mosdub_ctrl.sv]
     if {[catch {exec {*}$command 2>@1} message]} {
         error "model: iverilog failed ($message)"
