@@ -4,7 +4,7 @@ mosdub is a regulated 1.8 V charge-pump doubler, a hard IP block on SKY130. It r
 
 The NMOS pair of each core slice sits in a deep n-well with its n-well and p-well at VIN, so it sees no body effect at 1.1 V. The n-wells of the PMOS output switches follow the higher of the flying node and VOUT.
 
-This is release v0.2 in progress. The whole regulator runs at transistor level with the pump drawn in Magic and extracted, and every binding row is judged in CI at every corner, with the regulation rows trimmed and over eight mismatch samples. The real-number model, the logic bench around it and the OpenROAD flow of the control logic come in v0.3.
+This is release v0.3. The whole regulator runs at transistor level with the pump drawn in Magic and extracted, and every binding row is judged in CI at every corner, with the regulation rows trimmed and over eight mismatch samples. A real-number SystemVerilog model takes its parameters from block runs at each corner and agrees with the transistors, the control logic is checked in a loop closed by that model and goes through the kit's stock OpenROAD flow, and a Tcl script maps one measurement to a trim code. The datasheet is doc/datasheet.rst.
 
 ```
  VIN ──┬──────────────────────────────┬────────────────────────────┐
@@ -34,6 +34,18 @@ RANGE─►│        ▲ ABOVE, VALID                                          
 | RANGE | input | VIN | High for 150 uA (segments A and B), low for 20 uA (A only) |
 | TRIM[4:0] | input | VIN | Two's complement, 0 untrimmed, one code 7.9 mV |
 
+## Views
+
+An integrator drops mosdub into a chip from xschem and SPICE, and simulates the chip's logic with the model.
+
+| View | Built by | Content |
+|---|---|---|
+| xschem/mosdub.sym | hand-written | Symbol with the twelve pins of the port table. Put xschem/ on XSCHEM_USER_LIBRARY_PATH |
+| build/mosdub_ip.spice | `make` (scripts/ip_netlist.tcl) | The whole IP as one SPICE netlist: the leaf schematics, the control logic as sky130_fd_sc_hd cells, the pump extracted from its layout (layout/extract_pump.tcl), and the top level. Its first lines name the kit files to include |
+| model/mosdub.sv | hand-written | Real-number model for logic simulation of a chip, with rtl/mosdub_ctrl.sv as its control logic. VIN, VREF and VOUT are reals, and LOAD is the current drawn from VOUT |
+| build/layout/mosdub_pump.gds | `make` (layout/mosdub_pump.tcl) | Layout of the pump, the block that is drawn |
+| build/flow/ | `make flow` (scripts/flow.tcl) | The control logic placed and routed by the stock OpenROAD flow |
+
 ## Start-up
 
 After EN rises, mosdub_ctrl raises PRECHARGE on the second TICKD. mosdub_precharge then connects VIN to VOUT through a 4000 um switch, but only while its detector sees VOUT below VIN, and raises CHARGED once VOUT is within a few tens of millivolts of VIN. The precharge ends on the first TICKD that reads CHARGED, or after two TICKDs, whichever comes first, and the pump then runs on every decision until the comparator gives a valid ABOVE. At tt and ss_cold the two TICKDs end it first. The switch's gate then rises over some hundreds of nanoseconds, so the output goes on rising towards VIN while the pump starts. With the output still charged, the detector keeps the switch off, so a re-enable costs the output nothing.
@@ -41,6 +53,18 @@ After EN rises, mosdub_ctrl raises PRECHARGE on the second TICKD. mosdub_prechar
 The switch draws its charge from the cell's pin capacitor in a peak of up to 199 mA at ff_hot and 1.4 V (17 mA at ss_cold and 1.1 V, 74 mA at tt and 1.2 V), from `signoff sim signoff/mosdub.toml precharge` on the schematic at each corner, with the cell model's 1 uF at the pin. Halving that bench's 0.5 ns step limit moved the peak by less than 0.1% at ff_hot and ss_cold. Keep VIN's decoupling close to the block.
 
 The control logic is 247 transistors of sky130_fd_sc_hd cells (4 dfrtp, 3 dfxtp and 9 gates), against 459 in v0.1, because its kit cells are simulated in every whole-regulator run.
+
+## Trim
+
+Trim each part once at 1.2 V, 27 C, 150 uA and RANGE high. Measure the mean output with TRIM at 0, and run `tclsh tools/trim.tcl VOLTS`, which prints the code to program. It computes round((1.800 V - output) / 7.895 mV), clamps it to -16 to 15 with a warning beyond the span, and fails on an input that is not one plain number between 1.1 V and 2.8 V. The regulation and startup benches trim each corner and each mismatch sample with the same script.
+
+## Model
+
+model/mosdub.sv models the doubler, its drivers, the divider, the comparator and the precharge in real numbers, around the RTL of the control logic. Each flying node relaxes by an exact exponential towards VOUT through its output switch or towards VIN through its recharge switch, and the drivers pay for the charge of the top-plate and bottom-plate parasitics. Its parameters are the switch resistances, the two parasitic ratios and the comparator offset, and the `model` bench takes them at each corner from DC and AC runs of the drawn core devices, the extracted pump and the comparator bench. The same bench runs the model and the transistors on one case and prints the difference in efficiency (model_agreement). doc/model.rst describes the model, and `make model-records` gives what is too long for CI from it: the no-load packet interval at every corner, the output spectrum over 1.31 ms, and the trimmed error of all 32 codes.
+
+## Control logic
+
+The `logic` bench runs benches/logic_bench.sv, which drives EN, RANGE and the load of the model around the RTL and checks every PHASE_A and PHASE_B flip against the rule of the plan: flips only just after a TICKD or with EN falling, PRECHARGE first and for at most two TICKDs, then PHASE_A on every TICKD without a valid ABOVE and PHASE_B with it while RANGE was high. It starts from 0 V with no valid decision, loads and unloads the output, changes RANGE under load, leaves 20 decisions unresolved, drops EN at 13 points of a TICKD period and re-enables with the output charged, and loses the reference while running and at start-up. benches/logic_reset.sv powers the logic up with EN low and every other input unknown, in Icarus, on the RTL and on the synthesised netlist, and counts unknown outputs. scripts/flow.tcl runs the kit's stock OpenROAD flow on the logic with the slow and fast Liberty corners, a 5% derate and the constraints of flow/mosdub_ctrl.sdc, and reads the violations and the worst slacks from the flow's reports.
 
 ## Results
 
@@ -96,6 +120,12 @@ make test        # the unit tests, then signoff run on every configuration in si
 | `make crossings` | Each block's shortest bench at the crossing corners | doc/crossings.rst |
 | `make modelcheck` | Every leaf in plain ngspice, without signoff's ng_nomodcheck, at five corners | printed |
 | `make doc/mosdub_pump.png` | The picture of the layout | doc/mosdub_pump.png |
+| `make model-records` | The model bench at every corner, then the model's no-load intervals, spectrum, trimmed error of every code and rows | doc/model.rst |
+| `make schematic-records` | The regulation and startup benches with every block from its schematic | doc/datasheet.rst |
+| `make curves` | The load, input, trim and start-up sweeps behind the datasheet's curves | doc/curves.rst |
+| `make plots` | The datasheet's curves from those records | doc/*.png |
+| `make noise` | The .noise estimate of the trip level at every corner | doc/datasheet.rst |
+| `make flow` | The OpenROAD flow of the control logic in build/flow | printed |
 
 ### Tools
 
@@ -107,7 +137,9 @@ make test        # the unit tests, then signoff run on every configuration in si
 | Magic | Draws mosdub_pump from layout/mosdub_pump.tcl |
 | KLayout | Renders the layout picture (signoff also runs its DRC) |
 | Yosys with read_slang | Synthesises mosdub_ctrl onto sky130_fd_sc_hd |
-| Icarus Verilog | Runs the control logic testbench on the RTL and on the synthesised netlist |
+| OpenROAD with OpenROAD-flow-scripts | Places and routes mosdub_ctrl ($FLOW_HOME, platform sky130hd) |
+| Icarus Verilog | Runs the model, the logic bench, the reset test and the control logic testbench |
+| gnuplot | Draws the datasheet's curves (`make plots` only, Debian's gnuplot-nox) |
 | tclsh 8.6 with tcllib | Benches, measurements, the sizing tool, the schematic scripts and their tests |
 | SKY130 (sky130A) | Under $PDK_ROOT, with sky130_fd_pr and sky130_fd_sc_hd |
 
@@ -117,7 +149,14 @@ make test        # the unit tests, then signoff run on every configuration in si
 
 `signoff run signoff/mosdub.toml` is the regulator's sign-off. It runs every bench at the typical, slow (ss_cold) and fast (ff_hot) corners, over eight fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification's limits in signoff/mosdub.limits.toml, an unchanged copy of the locked file. `signoff run signoff/mosdub_pump.toml` checks the drawn pump: DRC in KLayout and Magic, LVS against the schematic, extraction, and its headroom row on the extracted netlist. Only a run that ends with SIGNOFF PASS is signed off. A run that ends with SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
-Each configuration holds a planted fault, a patch under tests/faults/ that signoff applies to a copy of the project and that must fail a check there. The layout fault cuts the segment B flying-node lines short (LVS), and the circuit fault adds one unit resistor to trim bit 4 (trim_step).
+The planted faults are patches under tests/faults/ that signoff applies to a copy of the project, and each must fail a check there.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| layout_short_flying_lines | The segment B flying-node lines end one capacitor row short | LVS of mosdub_pump |
+| divider_long_trim_bit | Trim bit 4 has one unit resistor too many | trim_step |
+| pump_narrow_capacitors | The capacitor units are drawn at half their width, which halves the flying capacitance that the model takes from the extracted pump | model_headroom (own) |
+| ctrl_late_phase_b | PHASE_B is loaded from PHASE_A, one TICKD late | logic_bench |
 
 ## Layout
 
@@ -133,15 +172,20 @@ Magic counts the metal4 over each capacitor unit against its metal3 plate as 0.6
 |---|---|
 | xschem/ | Leaf schematics, one block a file. mosdub_core, mosdub_comparator and mosdub_precharge are typed out by the Tcl script beside each (`tclsh xschem/NAME.tcl`), so edit the script. The other leaf schematics are their own source |
 | spice/ | mosdub_pump.spice and mosdub.spice, above the leaves |
-| layout/ | The Magic Tcl script that draws mosdub_pump |
+| xschem/mosdub.sym | Symbol of the whole IP |
+| layout/ | The Magic Tcl scripts that draw and extract mosdub_pump |
 | rtl/, synth/ | mosdub_ctrl and its Yosys script |
-| scripts/ | The netlist writer of the logic, the step window writer, the convergence study, the crossings, the model check, the sizing check and the layout picture |
-| benches/ | The benches: ngspice decks and Tcl command benches |
-| tools/measure.tcl, tools/figures.tcl | Measurements of the benches |
+| flow/ | The OpenROAD flow's configuration, constraints and hooks for mosdub_ctrl |
+| model/ | The real-number model and the cases that the benches run on it |
+| scripts/ | The netlist writers, the step window writer, the flow, the convergence study, the crossings, the model check, the sizing check, the records outside CI, the curves and the pictures |
+| benches/ | The benches: ngspice decks, Tcl command benches, and the SystemVerilog logic bench and reset test |
+| tools/measure.tcl, tools/figures.tcl, tools/spectrum.tcl | Measurements of the benches |
+| tools/blocks.tcl, tools/model.tcl | Block runs of the model and its runner |
+| tools/trim.tcl | The trim script |
 | tools/pump_sizing.tcl | Closed-form sizing of the doubler |
-| tests/ | Tests of the measurements, the bench library, the sizing tool and the control logic, and the planted faults |
+| tests/ | Tests of the measurements, the bench library, the block runs, the model, the trim script, the symbol, the one-file netlist, the sizing tool and the control logic, and the planted faults |
 | sweeps/ | The configurations of the runs outside CI |
-| doc/ | Design review, convergence study, crossings, and a note for each design failure met |
+| doc/ | Datasheet, model, design review, convergence study, crossings, curves, and a note for each design failure met |
 
 Everything under build/ is generated by `make` and never edited. The step window (build/step_window.spice) is written by scripts/step_window.tcl and the logic's netlist (build/ctrl/mosdub_ctrl.spice) by scripts/netlist_to_spice.tcl from Yosys's JSON.
 
