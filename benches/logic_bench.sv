@@ -7,7 +7,7 @@
 // architecture. Every PHASE_A and PHASE_B flip is held to it:
 //   - flips come within 3 ns of a TICKD rise, or with EN falling;
 //   - EN low leaves both phases and PRECHARGE at 0;
-//   - after EN rises, PRECHARGE comes first, lasts at most two TICKDs,
+//   - after EN rises, PRECHARGE comes first, lasts two TICKDs unless it
 //     ends on the first TICKD that reads CHARGED, and no phase flips
 //     until the TICKD after it ends;
 //   - then PHASE_A flips on every TICKD unless VALID and ABOVE are both
@@ -106,6 +106,9 @@ module logic_bench;
                         if (charged_in) error("PRECHARGE stayed high on a TICKD that read CHARGED");
                         if (precharge_ticks > 2) error("PRECHARGE lasted more than two TICKDs");
                     end else begin
+                        // End early only on CHARGED
+                        if (!charged_in && precharge_ticks < 2)
+                            error("PRECHARGE ended before two TICKDs without reading CHARGED");
                         stage = 4;
                     end
                 end

@@ -309,3 +309,75 @@ Review of the revision after the first release
        RTL and on the synthesised netlist (``logic_reset``), and drops EN at
        13 points of a TICKD period in the loop of the model
        (``logic_bench``).
+
+Review of the model and the logic bench
+---------------------------------------
+
+One reviewer with no part in the work read the specification, the plan,
+the model, its block runs and tests, and the logic bench, and worked cases
+with mutated copies of the control logic and of the model in Icarus. Each
+finding below was shown with a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A control logic whose precharge ends after one TICKD without
+       CHARGED passed the logic bench, because from 0 V the precharge never
+       reads CHARGED and the checker bounded it only from above.
+     - Start-up
+     - The checker requires two TICKDs of precharge unless it ends on a
+       TICKD that read CHARGED.
+     - ``logic_bench``. The mutant now gives 2 errors.
+   * - V2
+     - The model's tests ran with no top-plate parasitic, so a model with
+       the top-plate terms reversed passed them, while its efficiency at
+       tt moved by 0.7 points.
+     - Model agreement
+     - Tests of the headroom with a top-plate ratio of 0.1 against
+       C (VIN (2 + r) - (1 + r) VOUT), and of the input current with both
+       ratios at 0.1 against the hand value of 604.8 uA.
+     - ``tests/model.test``
+   * - V3
+     - The bottom-plate test asked only for a loss above 3 points, so a
+       factor of 2 in that term passed.
+     - Model agreement
+     - The input-current test of V2 holds the term within 1%.
+     - ``tests/model.test``
+   * - V4
+     - The control lines that turn the block runs' currents into
+       resistances and capacitances had no test, so a factor of 2 there
+       passed.
+     - Model parameters
+     - Tests of those lines.
+     - ``tests/blocks.test``
+   * - V5
+     - The samples reader and the figure readers took 0x10 as a number,
+       because Tcl does.
+     - Garbled input
+     - Plain decimals only.
+     - ``tests/spectrum.test``, ``tests/blocks.test``
+   * - V6
+     - The switches are read at a fixed half swing of 0.2 V, while the
+       model's delivering node swings 0.58 V at 1.2 V and 0.95 V at
+       1.4 V. The recharge switch at ff_hot reads 1880 ohm with 0.8 V on
+       its gate.
+     - Small
+     - None. With the recharge switch at 700 ohm the model's efficiency
+       moved by less than 0.001 points, and its ripple at ff_hot by
+       1.3 mV.
+     - doc/model.rst
+   * - V7
+     - The capacitance run holds the partner node, which in operation moves
+       against the node, so their 0.34 pF of coupling in segment B counts
+       once, not twice.
+     - Small
+     - None. Counting it twice moved the model's efficiency at tt by 0.15
+       points.
+     - doc/model.rst

@@ -69,6 +69,15 @@ the comparator, the drivers and the logic, the backward charge at a plate
 flip, the threshold of the output switches at start-up and the ESR of the
 output capacitor.
 
+Two simplifications of the block runs are known and left in, because
+their effect on the model is small (doc/design_review.rst, V6 and V7). The
+switches are read at a fixed half swing of 0.2 V, while at 1.4 V a
+delivering node swings nearly 1 V, so the recharge switch at ff_hot reads
+high. With 700 ohm in place of 1880 ohm the model's efficiency moved by
+less than 0.001 points. The capacitance run holds the partner node, which
+in operation moves against the node, so their coupling counts once and
+not twice. Counting it twice moved the efficiency at tt by 0.15 points.
+
 Agreement with the transistors
 ------------------------------
 

@@ -126,6 +126,7 @@ module mosdub_cases #(
             #(window_us * 1e3);
             dut.analog.advance();
             $display("current_ua = %.4f", 1e6 * dut.analog.held_charge / (window_us * 1e-6));
+            $display("input_ua = %.4f", 1e6 * dut.analog.input_charge / (window_us * 1e-6));
             $finish;
         end
         if (name != "steady") fail({"unknown case ", name});

@@ -80,6 +80,25 @@ test read-values-nan {a figure that is not a number fails} -body {
     blocks::read_values "pmos_a_ohm = nan\n" {pmos_a_ohm}
 } -returnCodes error -result {blocks: the log gives no number for pmos_a_ohm}
 
+test read-values-hexadecimal {a hexadecimal figure fails} -body {
+    blocks::read_values "pmos_a_ohm = 0x5C4\n" {pmos_a_ohm}
+} -returnCodes error -result {blocks: the log gives no number for pmos_a_ohm}
+
+# Control lines
+# The resistance is half the swing over the current, and a capacitance is
+# the imaginary current over 2 pi f at 1 MHz.
+test control-resistance {the resistance divides half the swing by the node's current} -body {
+    lrange [blocks::resistance_control a] 0 2
+} -result {op {let pmos_a_ohm = 0.2 / abs(i(vpa_node))} {let nmos_a_ohm = 0.2 / abs(i(vna_node))}}
+
+test control-capacitance {a capacitance is the imaginary current over 2 pi f} -body {
+    lsearch -inline -glob [blocks::control_lines a] {let fly_a_f*}
+} -result {let fly_a_f = abs(imag(i(vta_plate))) / (2 * pi * 1meg)}
+
+test control-frequency {the AC run is at the 1 MHz of the capacitance lines} -body {
+    lsearch -inline -glob [blocks::control_lines a] {ac *}
+} -result {ac lin 1 1meg 1meg}
+
 # Parameters
 # Segment A has 16 pF with 0.2 pF on its node and 0.1 pF on its plate,
 # segment B 64 pF with 1.0 pF and 0.6 pF. The ratios weight them by their

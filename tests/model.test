@@ -31,6 +31,27 @@ test doubled-capacitor {doubling segment B's capacitor moves the current to 1e7 
     near [dict get [model::run [dict replace $ideal FLY_B_F 128e-12] headroom $headroom $folder] current_ua] 518.4 0.01
 } -result 1
 
+# Top-plate and bottom-plate parasitics
+# With a top-plate ratio r, a rising plate lifts its node by VIN / (1 + r),
+# and the node then gives q = C (VIN (2 + r) - (1 + r) VOUT) a flip, so
+# 1e7 * 80 pF * 0.286 V = 228.8 uA. The input pays q / (1 + r) through the
+# rising plate, r C VIN / (1 + r) at its edge, q for the recharge, and
+# b C VIN for the bottom plate. With r = 0.1 and b = 0.1 that is
+# 1e7 * (20.80 + 8.00 + 22.88 + 8.80) pC = 604.8 uA.
+test top-plate-headroom {a top-plate ratio of 0.1 gives f C (VIN (2 + r) - (1 + r) VOUT)} -body {
+    near [dict get [model::run [dict replace $ideal TOP_RATIO 0.1] headroom $headroom $folder] current_ua] 228.8 0.01
+} -result 1
+
+test parasitic-input {the input pays for both parasitics} -body {
+    set figures [model::run [dict replace $ideal TOP_RATIO 0.1 BOTTOM_RATIO 0.1] headroom $headroom $folder]
+    near [dict get $figures input_ua] 604.8 0.01
+} -result 1
+
+test ideal-input {the ideal pump draws twice its output current} -body {
+    set figures [model::run $ideal headroom $headroom $folder]
+    near [dict get $figures input_ua] [expr {2.0 * [dict get $figures current_ua]}] 0.005
+} -result 1
+
 test switch-resistance {a switch resistance of a flying capacitor's time constant cuts the current} -body {
     set slow [dict replace $ideal PMOS_A_OHM 3000.0 PMOS_B_OHM 750.0]
     expr {[dict get [model::run $slow headroom $headroom $folder] current_ua] < 280.0}

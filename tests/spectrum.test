@@ -41,6 +41,10 @@ test read-garbled {a line that is not a number fails} -body {
     spectrum::read_samples [file join $::cases samples_garbled.txt]
 } -returnCodes error -match glob -result {*line 3 * is not a number: '1.80x3'}
 
+test read-hexadecimal {a hexadecimal line fails, though Tcl reads it as a number} -body {
+    spectrum::read_samples [file join $::cases samples_hexadecimal.txt]
+} -returnCodes error -match glob -result {*line 2 * is not a number: '0x10'}
+
 test read-short {a record too short for a spectrum fails} -body {
     spectrum::read_samples [file join $::cases samples_short.txt]
 } -returnCodes error -match glob -result {*3 samples, too few*}

@@ -224,13 +224,13 @@ proc blocks::control_lines {segments} {
 }
 
 # Read name = value lines from a log
-# Every name in names must appear with a finite number.
+# Every name in names must appear with a plain decimal number, so NaN,
+# Inf and the hexadecimal forms that Tcl reads as numbers fail.
 proc blocks::read_values {text names} {
     set values [dict create]
     foreach name $names {
         if {![regexp -line "^${name}\\s*=\\s*(\\S+)\\s*\$" $text -> value]
-                || ![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
+                || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "blocks: the log gives no number for $name"
         }
         dict set values $name $value

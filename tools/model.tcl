@@ -32,7 +32,7 @@ proc model::run {parameters name settings folder} {
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "model: the $name case printed '$line'"
             }
             dict set figures $key $value

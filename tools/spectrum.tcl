@@ -18,7 +18,8 @@ proc spectrum::read_samples {path} {
         incr number
         set line [string trim $line]
         if {$line eq ""} continue
-        if {![string is double -strict $line] || [string match -nocase *n* $line]} {
+        # Take plain decimals only, because Tcl also reads 0x10 as a number
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $line]} {
             error "spectrum: line $number of $path is not a number: '$line'"
         }
         lappend samples $line
