@@ -1,0 +1,521 @@
+mosdub datasheet
+================
+
+mosdub is a regulated 1.8 V charge-pump doubler, a hard IP block on SKY130.
+It runs from one zinc-air cell of 1.1 V to 1.4 V and supplies up to 150 uA
+to a sensor tag's accelerometer bias and 1.8 V I/O domain, with 4.7 nF off
+chip. A cross-coupled NMOS doubler with PMOS output switches charges the
+output, and a StrongARM comparator powered from that output stops the pump
+whenever the divided output is above the 0.6 V reference. The comparator
+decides at every edge of the 5 MHz clock, each decision moves at most one
+charge packet, and an undecided comparator reads as pump. A 5-bit trim
+sets the output once in production.
+
+Function
+--------
+
+The pump has two segments. Segment A has 16 pF a side and segment B 64 pF.
+In the high range (RANGE high) both segments switch together, and in the
+low range only segment A switches, which halves the quiescent loss at light
+load. The NMOS pair of each core slice sits in a deep n-well at VIN, so it
+sees no body effect at 1.1 V, and the n-wells of the PMOS output switches
+follow the higher of the flying node and VOUT.
+
+At each CLK edge the comparator samples the tap of the trimmed divider
+against VREF. The control logic acts on its decision 15 ns later, on TICKD:
+it flips both plates of each active segment unless the decision was a valid
+ABOVE. The output therefore sits in a small sawtooth just above the trip
+level, and a packet comes only when the load has drawn the output below it.
+You can read the operation in detail in the README.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 62
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - VIN
+     - supply
+     - 1.1 V to 1.4 V
+     - Cell input. Supplies every VIN-domain circuit and the plate drivers
+   * - VOUT
+     - output
+     - 1.8 V
+     - Regulated output. Needs 4.7 nF off chip
+   * - GND
+     - ground
+     - 0 V
+     - Substrate and return
+   * - CLK
+     - input
+     - VIN
+     - 5 MHz, 50% duty
+   * - VREF
+     - input
+     - 0.6 V
+     - Reference, high impedance
+   * - EN
+     - input
+     - VIN
+     - High to regulate. Low resets the control logic at once, which moves
+       at most one packet a segment and leaves both phases at 0
+   * - RANGE
+     - input
+     - VIN
+     - High for up to 150 uA (segments A and B), low for up to 20 uA
+       (segment A)
+   * - TRIM[4:0]
+     - input
+     - VIN
+     - Two's complement trim code. 0 is the untrimmed default, one code
+       moves the output by 7.9 mV, and a positive code raises it
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Input VIN
+     - 1.1 V to 1.4 V, from a cell of up to 10 ohm with 1 uF at the pin
+   * - Temperature
+     - 0 C to 70 C
+   * - CLK
+     - 5 MHz, 50% duty, with edges of 1 ns or slower from a VIN-domain gate
+   * - VREF
+     - 0.6 V through up to 10 kohm
+   * - Output capacitor
+     - 4.7 nF with an ESR of about 0.1 ohm
+   * - Load
+     - 0 to 150 uA with RANGE high, 0 to 20 uA with RANGE low
+
+Characteristics
+---------------
+
+Every row of the specification is listed below with its limit and its
+figure at each corner. The corners are tt (1.2 V, 27 C), ss_cold (1.1 V,
+0 C, slow transistors, high resistance, low capacitance) and ff_hot (1.4 V,
+70 C, fast transistors, low resistance, high capacitance), each at its own
+supply unless the row names one. Each figure names the run that made it:
+
+- **Extracted** figures come from the clean-clone CI run of commit f4029f7
+  (``.ci/run``, ``signoff run signoff/mosdub.toml``), with the pump
+  simulated from its extracted layout, capacitance only, and every other
+  block from its schematic.
+- **Schematic** figures come from ``make schematic-records`` on 2026-12-25,
+  with every block from its schematic, the pump included.
+- **Model** figures come from ``make model-records`` on 2026-12-25, the
+  real-number model with the parameters of each corner's block runs
+  (doc/model.rst).
+
+A trimmed figure is the worst of the four cases (each range, at full load
+and with no load) with the code held. The code is chosen at the corner's
+process, 1.2 V and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 14 14 14
+
+   * - Row
+     - Limit
+     - Corner
+     - Extracted pump
+     - Schematic
+     - Model
+   * - function_typical, untrimmed mean error at typical, both ranges, no load and full load
+     - at most 40 mV
+     - tt
+     - 13.46 mV
+     - not run
+     - not run
+   * - function_corners, untrimmed mean error
+     - at most 120 mV
+     - tt
+     - 13.46 mV
+     - not run
+     - not run
+   * -
+     -
+     - ss_cold
+     - 11.38 mV
+     - not run
+     - not run
+   * -
+     -
+     - ff_hot
+     - 17.25 mV
+     - not run
+     - not run
+   * - vout_trimmed, trimmed mean error at 1.1 V and 1.4 V
+     - at most 40 mV
+     - tt
+     - 4.57, 7.51 mV
+     - 4.29, 7.15 mV
+     - 3.47, 4.95 mV
+   * -
+     -
+     - ss_cold
+     - 3.47, 5.04 mV
+     - 3.39, 4.77 mV
+     - 3.67, 3.89 mV
+   * -
+     -
+     - ff_hot
+     - 5.18, 9.39 mV
+     - 3.41, 8.96 mV
+     - 3.45, 5.89 mV
+   * - vout_trimmed_mismatch, worst of eight samples, each trimmed, at 1.1 V and 1.4 V
+     - at most 40 mV
+     - tt
+     - 8.81, 11.69 mV
+     - not run
+     - not run
+   * - ripple, 150 uA, 1.4 V
+     - at most 30 mV
+     - tt
+     - 11.48 mV
+     - 13.22 mV
+     - 17.36 mV
+   * -
+     -
+     - ss_cold
+     - 11.01 mV
+     - 8.61 mV
+     - 15.89 mV
+   * -
+     -
+     - ff_hot
+     - 15.64 mV
+     - 15.07 mV
+     - 18.20 mV
+   * - efficiency_high, 150 uA, high range, 1.2 V
+     - at least 50%
+     - tt
+     - 71.82%
+     - 73.10%
+     - 73.34%
+   * -
+     -
+     - ss_cold
+     - 71.50%
+     - 72.95%
+     - 73.18%
+   * -
+     -
+     - ff_hot
+     - 71.08%
+     - 72.19%
+     - 73.46%
+   * - efficiency_low, 20 uA, low range, 1.2 V
+     - at least 45%
+     - tt
+     - 62.82%
+     - 63.81%
+     - 70.27%
+   * -
+     -
+     - ss_cold
+     - 64.06%
+     - 64.99%
+     - 70.13%
+   * -
+     -
+     - ff_hot
+     - 52.42%
+     - 53.09%
+     - 70.37%
+   * - efficiency_stretch, 150 uA, high range, 1.2 V (stretch)
+     - at least 62%
+     - tt
+     - 71.82%
+     - 73.10%
+     - 73.34%
+   * - quiescent, no-load input current, low range, 1.2 V
+     - at most 10 uA
+     - tt
+     - 6.91 uA
+     - not run
+     - not in the model
+   * - startup, enable to 1.75 V from 0 V, no load, high range, 1.1 V
+     - at most 30 us
+     - tt
+     - 8.94 us
+     - 9.04 us
+     - 6.23 us
+   * -
+     -
+     - ss_cold
+     - 13.95 us
+     - 14.04 us
+     - 6.86 us
+   * -
+     -
+     - ff_hot
+     - 7.54 us
+     - 7.65 us
+     - 6.23 us
+   * - trim_step, largest step between adjacent codes
+     - at most 8 mV
+     - tt
+     - 7.92 mV
+     - same deck
+     - not run
+   * -
+     -
+     - ss_cold
+     - 7.93 mV
+     - same deck
+     - not run
+   * -
+     -
+     - ff_hot
+     - 7.90 mV
+     - same deck
+     - not run
+   * - trim_span, smaller span below and above 1.800 V
+     - at least 120 mV
+     - tt
+     - 122.4 mV
+     - same deck
+     - not run
+   * -
+     -
+     - ss_cold
+     - 122.4 mV
+     - same deck
+     - not run
+   * -
+     -
+     - ff_hot
+     - 121.9 mV
+     - same deck
+     - not run
+   * - model_agreement, model against transistors, efficiency at 150 uA, 1.2 V
+     - at most 3 points
+     - tt
+     - 1.70 points
+     - not run
+     - against the extracted pump
+   * -
+     -
+     - ss_cold, 1.2 V
+     - 1.76 points
+     - not run
+     - printed, not judged
+   * -
+     -
+     - ff_hot, 1.2 V
+     - 2.40 points
+     - not run
+     - printed, not judged
+   * - logic_bench, errors of the logic bench around the model
+     - 0
+     - Icarus, no corner
+     -
+     -
+     - 0
+   * - logic_reset, unknown outputs after reset in Icarus, RTL and netlist
+     - 0
+     - Icarus, no corner
+     -
+     -
+     - 0
+   * - flow_violations, after the stock OpenROAD flow
+     - 0
+     - slow and fast
+     - 0
+     -
+     -
+   * - flow_setup_slack, 5% derate
+     - at least 0 ns
+     - slow and fast
+     - 0.687 ns
+     -
+     -
+   * - flow_hold_slack, 5% derate
+     - at least 0 ns
+     - slow and fast
+     - 0.396 ns
+     -
+     -
+
+The logic rows come from the logic bench in Icarus, which has no process
+corner, and the flow rows from the flow's own slow (ss_n40C_1v28) and fast
+(ff_n40C_1v56) Liberty corners, both from the CI run. The logic figures
+sit in the model column, because the model closes the loop of the logic
+bench, and the flow figures in the extracted column, because they come
+from the routed layout. The
+schematic runs cover the regulation and startup benches only, and the
+model gives no quiescent current, because it leaves out the idle currents.
+The model's low-range efficiency reads about 7 points high for that
+reason, and its start-up is fast because its output switches have no
+threshold (doc/model.rst). The untrimmed error at the trim condition was
+6.49 mV, 5.76 mV and 7.00 mV with the pump extracted, and 6.66 mV,
+5.72 mV and 7.18 mV on the schematic, at tt, ss_cold and ff_hot.
+
+The stretch row ``efficiency_stretch`` (at least 62% at typical, 1.2 V and
+150 uA) is met with the figure of efficiency_high at tt. The project's own
+rows on the core's stress, the packets per decision, late phase flips, the
+re-enable minimum, the backward charge, the comparator at a starved supply
+and the model's headroom are listed in the README.
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis, and the comparator is a clocked
+latch, so the noise of the trip level is an estimate. ``make noise`` runs
+``benches/noise.sp`` at each corner: a .noise analysis of the divider and
+the reference's 10 kohm source impedance with the comparator idle as their
+load, integrated to 1 GHz, because each strobe samples the whole band. It
+gives 78 uV rms across the comparator's inputs at every corner, or 231 uV
+rms (tt), 234 uV rms (ss_cold) and 232 uV rms (ff_hot) referred to the
+output, on the schematic. The StrongARM's own noise during regeneration is
+not in the estimate. Against the trim step of 7.9 mV and a ripple of about
+10 mV, this noise only dithers the moment at which a packet fires.
+
+Curves
+------
+
+The curves are made by ``make plots`` (``scripts/plots.tcl``) from the
+records of ``make curves`` and ``make model-records``. doc/curves.rst gives
+the numbers behind them and names the runs.
+
+Efficiency against load, trimmed, at each corner's own supply (schematic
+with the extracted pump). The efficiency falls at light load, where the
+idle currents of the comparator, divider, drivers and logic weigh more.
+Use the low range below 20 uA.
+
+.. image:: efficiency.png
+
+Mean output against load and against input (schematic with the extracted
+pump). Over the whole load and input range the mean moves by less than
+9 mV at any corner.
+
+.. image:: output.png
+
+Output threshold of every trim code, from the DC thresholds of the trim
+deck at each corner (schematic). The three corners differ by at most
+0.47 mV at any code.
+
+.. image:: trim.png
+
+Start-up from 0 V at 1.1 V with no load in the high range (schematic with
+the extracted pump). PRECHARGE is high for two TICKDs, and the pump then
+runs on every decision until the output reaches its trip level.
+
+.. image:: startup.png
+
+Output spectrum at tt, 1.2 V and 150 uA in the high range, over 1.31 ms of
+the real-number model. The tones come from the packet pattern, which the
+load sets, and not from the clock alone. The largest lay at 3.05 MHz
+(2.4 mV) at tt and at 1.63 MHz (5.1 mV) at ff_hot and 1.4 V. A line at
+10 MHz (0.5 mV) comes from the TICKD rate (doc/model.rst).
+
+.. image:: spectrum.png
+
+Trim procedure
+--------------
+
+Trim each part once, at 1.2 V, 27 C, 150 uA and RANGE high:
+
+1. Set TRIM to 0, enable the regulator and let the output settle.
+2. Measure the mean output over a whole number of microseconds.
+3. Map that one measurement to a code with ``tclsh tools/trim.tcl VOLTS``,
+   which prints the code. It computes round((1.800 V - output) / 7.895 mV)
+   and clamps it to -16 to 15, with a warning, for an output beyond the
+   span of 1.6776 V to 1.9303 V. It refuses an input that is not one plain
+   number between 1.1 V and 2.8 V.
+4. Program that code and hold it over supply, temperature, load and range.
+
+The trim span is at least 120 mV each side at every corner and the step
+at most 8 mV (the rows trim_span and trim_step). The regulation bench trims
+each corner and each mismatch sample with this script. Over the eight
+mismatch samples of the CI run the untrimmed errors were 9.0 mV to 37.5 mV
+and the codes -5 to +3. The model trimmed a part for every code and held
+each within 10.4 mV over supply, range and load (doc/model.rst).
+
+Start-up sequence
+-----------------
+
+After EN rises, the control logic's synchroniser takes one TICKD, and it
+raises PRECHARGE on the second. mosdub_precharge then connects VIN to VOUT
+through a 4000 um switch, but only while its detector sees VOUT below VIN,
+and raises CHARGED once VOUT is within a few tens of millivolts of VIN. The
+precharge ends on the first TICKD that reads CHARGED, or after two TICKDs,
+and the pump then runs on every decision until the comparator gives a
+valid ABOVE. Below about 1.3 V on VOUT the comparator cannot resolve, so
+the pump simply runs. With the output still charged, the detector keeps
+the switch off, so a re-enable costs the output nothing.
+
+From a discharged output with no load in the high range at 1.1 V, the
+output reaches 1.75 V in 8.94 us at tt, 13.95 us at ss_cold and 7.54 us at ff_hot after EN (startup row, extracted, CI run
+of commit f4029f7). The precharge switch draws its charge from the cell's
+pin capacitor in a peak of up to 199 mA at ff_hot and 1.4 V (74 mA at tt,
+17 mA at ss_cold), from ``signoff sim signoff/mosdub.toml precharge`` on
+the schematic. Nothing in the block limits that peak, so keep VIN's
+decoupling close to the block.
+
+Layout
+------
+
+The pump (mosdub_pump) is drawn by ``layout/mosdub_pump.tcl`` with the
+kit's device generators in 215.7 um by 542.2 um. The five core slices stand
+in the middle, segment A between the segment B slices, and the ten
+capacitor units stand in two columns of five, common-centroid for segment B
+and symmetric for segment A. It is clean in DRC (KLayout and Magic) and
+matches its schematic in LVS (``signoff run signoff/mosdub_pump.toml``).
+
+.. image:: mosdub_pump.png
+   :width: 320
+
+The control logic goes through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd in a die of 49.7 um by 49.0 um (``make flow``). It routes
+with no violation and closes with 0.687 ns of setup slack at the slow
+corner (ss_n40C_1v28) and 0.396 ns of hold slack at the fast one
+(ff_n40C_1v56), with a 5% derate. The kit has no Liberty below 1.28 V, so
+the transistor benches cover the logic at 1.1 V. The drivers, divider,
+comparator and precharge switch are not drawn yet, so their figures come
+from their schematics with estimated wire loads.
+
+.. image:: mosdub_ctrl_layout.png
+   :width: 240
+
+Simulating the IP
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - View
+     - Use
+   * - ``xschem/mosdub.sym``
+     - Symbol for your xschem schematic, with the twelve pins above. Put
+       ``xschem/`` on XSCHEM_USER_LIBRARY_PATH. Its netlist line names the
+       subcircuit ``mosdub`` with the pins in the order of the port table.
+   * - ``build/mosdub_ip.spice``
+     - The whole IP as one SPICE netlist, written by ``make``: the leaf
+       schematics, the control logic as sky130_fd_sc_hd cells, the pump
+       extracted from its layout, and the top level. Include the kit's
+       model library at your corner and the cells' SPICE file beside it, as
+       its first lines say.
+   * - ``model/mosdub.sv``
+     - Real-number model for logic simulation of a chip, with the control
+       logic as RTL (``rtl/mosdub_ctrl.sv``). VIN, VREF and VOUT are reals,
+       and LOAD gives the current that your chip draws. Its parameters
+       default to the block runs at tt.
+
+To simulate the IP on transistors, feed VIN from a source with about 10 ohm
+and 1 uF at the pin, CLK from a kit gate on VIN, and VREF through up to
+10 kohm, and load VOUT with 4.7 nF. A StrongARM regenerates in tens of
+picoseconds and Gear integration with longer steps damps it, so hold the
+time step near 125 ps from 0.5 ns to 5 ns after every CLK edge, as the
+benches do with ``build/step_window.spice``, and use trtol 1. A decision
+otherwise can go the wrong way near the threshold.

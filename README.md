@@ -68,7 +68,7 @@ The `logic` bench runs benches/logic_bench.sv, which drives EN, RANGE and the lo
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit 6ac919a, on 2026-12-25 on this 8-core machine. The pump is simulated extracted from its layout, capacitance only, in every row, and every other block from its schematic. signoff calls each such row "met on the schematic", because not every block in it is extracted. The rows and their limits are the specification's, and rows marked own are the project's. Each regulator row runs at the corner's own supply unless the row names one, so tt is at 1.2 V, ss_cold at 1.1 V and ff_hot at 1.4 V. signoff/pending lists every row that is not met yet.
+Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit f4029f7, on 2026-12-25 on this 8-core machine. The commits after it change tests, the logic bench's checker and documents, not the circuits or the benches' cases. The pump is simulated extracted from its layout, capacitance only, in every row, and every other block from its schematic. signoff calls each such row "met on the schematic", because not every block in it is extracted. The rows and their limits are the specification's, and rows marked own are the project's. Each regulator row runs at the corner's own supply unless the row names one, so tt is at 1.2 V, ss_cold at 1.1 V and ff_hot at 1.4 V. signoff/pending lists every row that is not met yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -92,14 +92,19 @@ Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HO
 | reenable_minimum (own), at 1.1 V | at least 1.75 V | 1.797 V | 1.798 V | 1.785 V |
 | backward_charge (own) | at most 1% | 0.19% | 0.53% | 0.02% |
 | pump_current, extracted pump at 1.1 V | at least 165 uA | 265.5 uA | 231.0 uA | 293.2 uA |
-| model_agreement, logic_bench, logic_reset | | not built | | |
-| flow_violations, flow_setup_slack, flow_hold_slack | | not built | | |
+| model_agreement, model against transistors at 150 uA, 1.2 V | at most 3 points | 1.70 points | 1.76 points (printed) | 2.40 points (printed) |
+| model_headroom (own), model's current into 1.84 V at 1.1 V | at least 180 uA | 293.6 uA | 261.3 uA | 327.2 uA |
+| logic_bench, errors of the logic bench around the model | 0 | 0 | | |
+| logic_reset, unknown outputs after reset, RTL and netlist | 0 | 0 | | |
+| flow_violations, after the stock OpenROAD flow | 0 | 0, at the slow and fast Liberty corners | | |
+| flow_setup_slack, 5% derate | at least 0 ns | 0.687 ns, slow corner | | |
+| flow_hold_slack, 5% derate | at least 0 ns | 0.396 ns, fast corner | | |
 
 A trimmed figure is the worst of the four cases (each range, at full load and with no load) with the code held. The code is chosen at the corner's process, 1.2 V and 27 C, from an untrimmed run at code 0, and the untrimmed row above gives that run's error. The eight mismatch samples drew untrimmed errors of 9.0 mV to 37.5 mV and codes of -5 to +3, and each sample was trimmed on its own. At ss_cold, 1.1 V and 150 uA the pump fired on 54.8% of decisions, so the slow corner keeps its headroom.
 
 The no-load means come from short cases, as the section on simulation says. At tt the high range's no-load mean read 3.8 mV high against a 60 us run (`make noload-check`), so the high-range errors above may be some 4 mV pessimistic. The low range agreed within 0.2 mV.
 
-The six rows that are not built belong to v0.3, and signoff/pending lists them with their reasons, as it does the model, the flow and their two planted faults. So `signoff run signoff/mosdub.toml` ends with SIGNOFF OPEN, and only those six rows fail. `signoff run signoff/mosdub_pump.toml` ends with SIGNOFF PASS.
+The model rows come from the `model` bench, which simulates the transistor case with the same pump and blocks as the other rows. The logic rows come from Icarus, with no process corner, and the flow rows from the flow's own slow (ss_n40C_1v28) and fast (ff_n40C_1v56) Liberty corners. Both `signoff run signoff/mosdub.toml` and `signoff run signoff/mosdub_pump.toml` ended with SIGNOFF PASS, every planted fault was caught, and signoff/pending is empty. doc/datasheet.rst gives the same rows on the schematic and from the model as well.
 
 ## Getting started
 
@@ -110,7 +115,7 @@ make typical     # build everything and run the regulator at typical, printing i
 make test        # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` takes about 42 minutes on 8 cores. The runs that CI leaves out are make targets, and their recorded results are in doc/.
+`make test` takes about 40 minutes on 8 cores. The runs that CI leaves out are make targets, and their recorded results are in doc/.
 
 | Target | What it runs | Results |
 |---|---|---|
@@ -197,7 +202,7 @@ Every case starts near its steady state. A full-load case runs 4 us (high range)
 
 ## CPU time
 
-The clean-clone CI run of commit 6ac919a took 41.6 minutes of wall time on this 8-core machine, of which the regulator's rows took 36.9 minutes in its `signoff run` and its planted fault 3.8 minutes. Every ngspice run uses one thread, and signoff runs eight at a time. The table gives each bench's seconds, summed over its runs, from the times that the benches print (the Tcl benches) or from their log files (the ngspice decks). They are wall seconds of single-thread runs on a fully loaded machine, so they stand close to CPU seconds.
+The clean-clone CI run of commit f4029f7 took 40.2 minutes of wall time on this 8-core machine, of which the regulator's rows took 33.4 minutes in its `signoff run` and its three planted faults 5.9 minutes. Every ngspice run uses one thread, and signoff runs eight at a time. The table gives each bench's seconds, summed over its runs, from the times that the benches print (the Tcl benches) or from their log files (the ngspice decks). They are wall seconds of single-thread runs on a fully loaded machine, so they stand close to CPU seconds.
 
 | Bench | Runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -208,5 +213,8 @@ The clean-clone CI run of commit 6ac919a took 41.6 minutes of wall time on this 
 | trim | 1 a corner | 171 s | 228 s | 22 s |
 | comparator | 1 a corner | 97 s | 98 s | 95 s |
 | drivers | 1 a corner | 16 s | 18 s | 16 s |
+| model | block runs, the model and 1 transistor case a corner | 170 s | 177 s | 169 s |
+| logic | the logic bench and two reset tests | 2 s | | |
+| flow | the OpenROAD flow with its DRC | 59 s | | |
 
-The regulator's benches took about 17,100 s in all, so the run's length is bound by the 25 regulation runs of about 9 minutes each, eight at a time.
+The rows of the older benches come from the CI run of commit 6ac919a, whose benches and circuits the later run shares. The model, logic and flow rows come from the run of f4029f7. The regulator's benches took about 17,100 s in all, so the run's length is bound by the 25 regulation runs of about 9 minutes each, eight at a time.
