@@ -220,30 +220,11 @@ unset multiplot"
 }
 
 # Read the threshold of every code
-# The deck appends to its file, so a code met twice means a reused folder.
 proc read_thresholds {run} {
-    set path [file join [bench_folder $run] thresholds.txt]
-    if {![file readable $path]} {
-        error "plots: no thresholds.txt in the run $run"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set thresholds [dict create]
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != 3 || [lindex $line 0] ne "threshold"
-                || ![string is integer -strict [lindex $line 1]] || ![string is double -strict [lindex $line 2]]} {
-            error "plots: $path has an unreadable line '$line'"
-        }
-        if {[dict exists $thresholds [lindex $line 1]]} {
-            error "plots: $path gives code [lindex $line 1] twice"
-        }
-        dict set thresholds [lindex $line 1] [lindex $line 2]
-    }
+    set thresholds [measure::read_thresholds [file join [bench_folder $run] thresholds.txt]]
     for {set code -16} {$code < 16} {incr code} {
         if {![dict exists $thresholds $code]} {
-            error "plots: $path has no threshold for code $code"
+            error "plots: the run $run has no threshold for code $code"
         }
     }
     return $thresholds

@@ -24,67 +24,32 @@ proc say {text} {
     puts stderr "schematic_records: $text"
 }
 
-# Start one run in the background
-proc start {run} {
-    global root folder running
+# Run them four at a time
+source [file join $root scripts pool.tcl]
+set commands [dict create]
+foreach run $runs {
     lassign $run bench corner vdd
-    set out [file join $folder ${bench}_${corner}_$vdd]
-    say "starting $bench at $corner, $vdd V"
-    set channel [open "|signoff sim [file join $root signoff mosdub.toml] $bench --corner $corner --schematic --samples 0 --at vdd=$vdd --out $out 2>@1" r]
-    fconfigure $channel -blocking 0
-    dict set running $channel [list $run ""]
-    fileevent $channel readable [list collect $channel]
+    dict set commands $run [list signoff sim [file join $root signoff mosdub.toml] $bench --corner $corner \
+        --schematic --samples 0 --at vdd=$vdd --out [file join $folder ${bench}_${corner}_$vdd]]
 }
-
-# Collect a run's output as it comes
-proc collect {channel} {
-    global running results failures pending
-    lassign [dict get $running $channel] run text
-    append text [read $channel]
-    dict set running $channel [list $run $text]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failures "$run: $message"
-    }
-    lassign $run bench corner vdd
-    if {[regexp -line "^$bench $corner\[^:\]*: (.*)\$" $text -> line]} {
-        dict set results $run $line
-        say "finished $bench at $corner, $vdd V"
-    } else {
-        lappend failures "$run: no figures"
-    }
-    dict unset running $channel
-    if {[llength $pending]} {
-        start [lindex $pending 0]
-        set pending [lrange $pending 1 end]
-    }
-    if {![dict size $running]} {
-        set ::done 1
-    }
-}
-
-set running [dict create]
-set results [dict create]
-set failures {}
-set pending [lrange $runs $jobs end]
-foreach run [lrange $runs 0 [expr {$jobs - 1}]] {
-    start $run
-}
-vwait done
+set outcomes [pool::run $runs $commands $jobs say]
 
 # Write the records
+set failures {}
 set channel [open [file join $folder records.txt] w]
 puts $channel "Schematic records, every block from its schematic, one run a line"
 foreach run $runs {
-    if {[dict exists $results $run]} {
-        puts $channel "$run: [dict get $results $run]"
+    lassign $run bench corner vdd
+    lassign [dict get $outcomes $run] status text
+    if {!$status && [regexp -line "^$bench $corner\[^:\]*: (.*)\$" $text -> line]} {
+        puts $channel "$run: $line"
     } else {
         puts $channel "$run: FAILED"
+        lappend failures $run
     }
 }
 close $channel
 say "records in [file join $folder records.txt]"
 if {[llength $failures]} {
-    error "schematic_records: [join $failures {; }]"
+    error "schematic_records: [join $failures {; }] failed"
 }

@@ -428,6 +428,20 @@ test packets-per-decision-no-hold {decisions that never hold fail} -body {
     measure::packets_per_decision {{0 1.79 1} {1 1.80 1}}
 } -returnCodes error -match glob -result {*no holding decision*}
 
+# Read trim thresholds
+test read-thresholds-good {every code reads once, with its threshold} -body {
+    set thresholds [measure::read_thresholds [file join $::cases thresholds_good.txt]]
+    list [dict size $thresholds] [dict get $thresholds -16] [dict get $thresholds 15]
+} -result {32 1.67763 1.92237}
+
+test read-thresholds-twice {a code met twice fails, as from a reused run folder} -body {
+    measure::read_thresholds [file join $::cases thresholds_twice.txt]
+} -returnCodes error -match glob -result {*gives code -16 twice}
+
+test read-thresholds-garbled {a threshold that is not a number fails} -body {
+    measure::read_thresholds [file join $::cases thresholds_garbled.txt]
+} -returnCodes error -match glob -result {measure: unreadable threshold line 'threshold -12 1.7o5'*}
+
 # Report
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -10,30 +10,9 @@ proc run_folder {} {
     return $::env(SIGNOFF_DIR)
 }
 
-# Read the threshold of every trim code
-proc read_thresholds {path} {
-    if {![file readable $path]} {
-        error "figures: no thresholds at $path"
-    }
-    set channel [open $path r]
-    set thresholds [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != 3 || [lindex $line 0] ne "threshold"
-                || ![string is integer -strict [lindex $line 1]]
-                || ![string is double -strict [lindex $line 2]]} {
-            close $channel
-            error "figures: unreadable threshold line '$line'"
-        }
-        dict set thresholds [lindex $line 1] [lindex $line 2]
-    }
-    close $channel
-    return $thresholds
-}
-
 # Trim bench
 proc trim {} {
-    set thresholds [read_thresholds [file join [run_folder] thresholds.txt]]
+    set thresholds [measure::read_thresholds [file join [run_folder] thresholds.txt]]
     set result [measure::trim_figures $thresholds 1.800]
     measure::figure step_max_mv [expr {1e3 * [dict get $result step_max]}]
     measure::figure step_min_mv [expr {1e3 * [dict get $result step_min]}]
@@ -78,7 +57,7 @@ proc quiescent {} {
 
 # Dispatch
 set command [lindex $argv 0]
-if {[info commands $command] eq "" || $command in {run_folder read_thresholds set}} {
+if {[info commands $command] eq "" || $command in {run_folder set}} {
     puts stderr "figures: unknown bench '$command'"
     exit 2
 }

@@ -588,6 +588,32 @@ proc measure::trim_figures {thresholds centre} {
         span_min [expr {min($span_above, $span_below)}] centre_error [expr {$middle - $centre}]]
 }
 
+# Read the threshold of every trim code
+# The trim deck appends to its file, so a code met twice means a reused
+# run folder, and fails rather than keeping one of the two.
+proc measure::read_thresholds {path} {
+    if {![file readable $path]} {
+        error "measure: no thresholds at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set thresholds [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 3 || [lindex $line 0] ne "threshold"
+                || ![string is integer -strict [lindex $line 1]]
+                || ![string is double -strict [lindex $line 2]]} {
+            error "measure: unreadable threshold line '$line' in $path"
+        }
+        if {[dict exists $thresholds [lindex $line 1]]} {
+            error "measure: $path gives code [lindex $line 1] twice"
+        }
+        dict set thresholds [lindex $line 1] [lindex $line 2]
+    }
+    return $thresholds
+}
+
 # Print a figure as the sign-off tool reads it
 proc measure::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
