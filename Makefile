@@ -10,7 +10,7 @@ CTRL := build/ctrl/mosdub_ctrl.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists ctrl typical test unit signoff regulation convergence noload-check crossings modelcheck curves plots flow model model-records schematic-records noise clean
+.PHONY: all netlists ctrl typical test unit signoff regulation convergence noload-check crossings modelcheck curves plots flow model model-records schematic-records fine-records noise clean
 
 all: netlists ctrl build/step_window.spice build/netlist/mosdub_pump_block.spice build/layout/mosdub_pump.gds build/mosdub_ip.spice
 
@@ -165,6 +165,12 @@ model-records: all
 # It is too long for CI, so its results are recorded in the datasheet.
 schematic-records: all
 	tclsh scripts/schematic_records.tcl
+
+# Repeat the records outside CI with the step control halved
+# It needs make schematic-records, make curves and make model-records first,
+# and its results are recorded in doc/convergence.rst.
+fine-records: all
+	tclsh scripts/fine_records.tcl
 
 # Estimate the noise of the trip level from .noise
 # It is an estimate outside CI, recorded in the datasheet.

@@ -79,6 +79,66 @@ startup, as in CI     332 s            476 s            306 s
 startup, halved       473 s            673 s            410 s
 ====================  ===============  ===============  ===============
 
+Records outside CI
+------------------
+
+The datasheet and doc/model.rst also give transistor figures that CI does
+not make: the regulation bench with every block from its schematic (``make
+schematic-records``), the load and input sweeps of the curves (``make
+curves``) and the transistor case of the model bench at each corner's own
+supply (``make model-records``). ``make fine-records`` runs
+``scripts/fine_records.tcl``, which repeats each of those runs from
+``sweeps/convergence.toml`` with the step control halved and compares every
+figure with its record, with the same limits as above. The trim codes must
+not move at all.
+
+It was run once on 2026-12-25, after those records, on the design of
+commit 47d97f7. Of its 21 runs, 20 ran to their end and gave 144 figures. Every
+figure converged. The largest moves were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Record
+     - Halved
+     - Limit
+   * - Load sweep, low range, tt
+     - Efficiency at 10 uA
+     - 55.04%
+     - 55.33%
+     - 0.3 points
+   * - Input sweep, tt, 1.1 V
+     - Ripple at 150 uA
+     - 6.835 mV
+     - 6.595 mV
+     - 1 mV
+   * - Load sweep, low range, tt
+     - Efficiency at 20 uA
+     - 62.82%
+     - 62.99%
+     - 0.3 points
+   * - Regulation on the schematic, ff_hot, 1.1 V
+     - Trimmed error
+     - 3.412 mV
+     - 3.376 mV
+     - 0.5 mV
+   * - Model bench, every corner
+     - Transistor efficiency
+     - within 0.01 points
+     -
+     - 0.3 points
+
+One run could not be compared. The regulation bench on the schematic at
+tt and 1.1 V stopped in its halved low-range full-load case with
+"Timestep too small" at 501 ns, on the node of segment B's first plate,
+which the low range holds still. The same case with the step control of
+the sign-off ran to its end, so its three schematic figures at tt and
+1.1 V (trimmed error, and the efficiencies at that supply) are not shown
+converged. The datasheet quotes only the trimmed error from that run. The
+full table is in build/fine/records.txt after a run.
+
 No-load mean against a full-length run
 --------------------------------------
 

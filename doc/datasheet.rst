@@ -115,6 +115,11 @@ supply unless the row names one. Each figure names the run that made it:
   real-number model with the parameters of each corner's block runs
   (doc/model.rst).
 
+Every transistor figure here comes from the step control that ``make
+convergence`` and ``make fine-records`` show converged (doc/convergence.rst),
+except the schematic trimmed error at tt and 1.1 V, whose run with the step
+control halved stopped with "Timestep too small".
+
 A trimmed figure is the worst of the four cases (each range, at full load
 and with no load) with the code held. The code is chosen at the corner's
 process, 1.2 V and 27 C.
@@ -157,7 +162,7 @@ process, 1.2 V and 27 C.
      - at most 40 mV
      - tt
      - 4.57, 7.51 mV
-     - 4.29, 7.15 mV
+     - 4.29 (not shown converged), 7.15 mV
      - 3.47, 4.95 mV
    * -
      -
