@@ -131,7 +131,7 @@ supply with the pump extracted and the other blocks from their schematics.
 The model reads 1.7 to 2.3 points high, and its mean output agrees with the
 transistors within 0.3 mV at every corner. The difference is about the
 quiescent current that the model leaves out. The model's current into
-1.84 V at 1.1 V reads about 10% above the extracted pump's own row
+1.84 V at 1.1 V reads 11% to 13% above the extracted pump's own row
 (pump_current), because the model has no threshold in its output switches.
 The project's own row ``model_headroom`` holds that current to at least
 180 uA, the budget of the plan, so that a pump drawn with too little

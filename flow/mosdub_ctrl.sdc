@@ -34,8 +34,9 @@ set_load 0.040 [get_ports PRECHARGE]
 set outside [at_mean_arrival tickd]
 
 # Time the decisions
-# VALID and ABOVE reach the block at most 10 ns after TICK, which comes
-# 15 ns before TICKD, so they arrive 5 ns before the next TICKD at the latest.
+# VALID resolves at most 4.1 ns after TICK (comparator bench, ss_cold), and
+# 10 ns are allowed for it and its level shifter. TICK comes at least 14.5 ns
+# before TICKD, so VALID and ABOVE arrive 5 ns before TICKD at the latest.
 set_input_delay {*}$outside -max 95 [get_ports {VALID ABOVE}]
 # The comparator's latches hold them until the next TICK, at least 76 ns
 # after TICKD (TICK leads TICKD by 24 ns at ss_cold), less a 6 ns margin.

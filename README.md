@@ -68,7 +68,7 @@ The `logic` bench runs benches/logic_bench.sv, which drives EN, RANGE and the lo
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit f4029f7, on 2026-12-25 on this 8-core machine, and the closing CI run of the final commit gave the same figures.  The pump is simulated extracted from its layout, capacitance only, in every row, and every other block from its schematic. signoff calls each such row "met on the schematic", because not every block in it is extracted. The rows and their limits are the specification's, and rows marked own are the project's. Each regulator row runs at the corner's own supply unless the row names one, so tt is at 1.2 V, ss_cold at 1.1 V and ff_hot at 1.4 V. signoff/pending lists every row that is not met yet.
+Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit f4029f7, on 2026-12-25 on this 8-core machine, and the closing clean-clone CI run of commit bc26503 (40.4 minutes) gave every figure the same.  The pump is simulated extracted from its layout, capacitance only, in every row, and every other block from its schematic. signoff calls each such row "met on the schematic", because not every block in it is extracted. The rows and their limits are the specification's, and rows marked own are the project's. Each regulator row runs at the corner's own supply unless the row names one, so tt is at 1.2 V, ss_cold at 1.1 V and ff_hot at 1.4 V. signoff/pending lists every row that is not met yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
