@@ -6,11 +6,11 @@ export TMPDIR := /tmp
 
 CELLS := mosdub_core mosdub_capbank mosdub_drivers mosdub_divider mosdub_comparator mosdub_precharge
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CTRL := build/ctrl/mosdub_ctrl.spice
+CTRL := build/ctrl/mosdub_ctrl.spice build/ctrl/mosdub_ctrl_events.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists ctrl typical test unit signoff regulation convergence noload-check crossings modelcheck curves plots flow model model-records schematic-records fine-records noise clean
+.PHONY: all netlists ctrl typical test unit signoff regulation convergence noload-check ctrl-timing ctrl-events-check profile noload-current crossings modelcheck curves plots flow model model-records schematic-records fine-records noise clean
 
 all: netlists ctrl build/step_window.spice build/netlist/mosdub_pump_block.spice build/layout/mosdub_pump.gds build/mosdub_ip.spice
 
@@ -68,13 +68,19 @@ build/ctrl/mosdub_ctrl.json: rtl/mosdub_ctrl.sv synth/mosdub_ctrl.ys
 	@yosys -q -l build/ctrl/yosys.log -s synth/mosdub_ctrl.ys
 
 # Write the logic as kit cells
-$(CTRL): build/ctrl/mosdub_ctrl.json scripts/netlist_to_spice.tcl
+build/ctrl/mosdub_ctrl.spice: build/ctrl/mosdub_ctrl.json scripts/netlist_to_spice.tcl scripts/yosys_json.tcl
 	@echo "write mosdub_ctrl as SPICE"
 	@tclsh scripts/netlist_to_spice.tcl -ports "TICKD EN RANGE VALID ABOVE CHARGED PHASE_A PHASE_B PRECHARGE"
 
+# Write the logic as XSPICE event cells
+build/ctrl/mosdub_ctrl_events.spice: build/ctrl/mosdub_ctrl.json scripts/netlist_to_events.tcl scripts/yosys_json.tcl
+	@echo "write mosdub_ctrl as event cells"
+	@tclsh scripts/netlist_to_events.tcl -ports "TICKD EN RANGE VALID ABOVE CHARGED PHASE_A PHASE_B PRECHARGE"
+
 # Run the regulator at typical
 typical: all
-	signoff sim signoff/mosdub.toml function --corner tt
+	@rm -rf build/typical
+	@tclsh scripts/follow.tcl build/typical signoff sim signoff/mosdub.toml function --corner tt --out build/typical
 
 # Run every test
 test: unit signoff
@@ -84,6 +90,8 @@ unit: all
 	@tclsh tests/measure.test
 	@echo "test trim script"
 	@tclsh tests/trim.test
+	@echo "test no-load figures"
+	@tclsh tests/noload.test
 	@echo "test symbol"
 	@tclsh tests/symbol.test
 	@echo "test IP netlist"
@@ -115,9 +123,10 @@ signoff: all
 		signoff run $$config || exit 1; \
 	done
 
-# Run the regulation bench at typical and 1.2 V
+# Run the regulation bench at typical, at each supply that its rows read
 regulation: all
-	signoff sim signoff/mosdub.toml regulation --corner tt --at vdd=1.2 --samples 0
+	@rm -rf build/regulation
+	@tclsh scripts/follow.tcl build/regulation signoff sim signoff/mosdub.toml regulation --corner tt --samples 0 --out build/regulation
 
 # Check every device size against the kit's model bins
 # It runs each leaf in plain ngspice, without signoff's ng_nomodcheck.
@@ -129,6 +138,21 @@ modelcheck: netlists ctrl
 convergence: all
 	tclsh scripts/convergence.tcl
 
+# Time ctrl's event cells from transistor runs
+# It writes benches/ctrl_timing.tcl, which is committed.
+ctrl-timing: all
+	tclsh scripts/ctrl_timing.tcl
+
+# Compare the regulation bench with ctrl as event cells and on transistors
+# It is too long for CI, so its results are recorded in doc/convergence.rst.
+ctrl-events-check: all
+	tclsh scripts/ctrl_events_check.tcl
+
+# Profile a whole-regulator case by block and step window
+# Its results are recorded in doc/convergence.rst.
+profile: all
+	signoff sim sweeps/profile.toml profile --corner tt --out build/profile
+
 # Run the block benches at the crossing corners
 # It is too long for CI, so its results are recorded in doc/crossings.rst.
 crossings: all
@@ -137,8 +161,12 @@ crossings: all
 # Compare the short no-load mean with a full-length run
 # It is too long for CI, so its results are recorded in doc/convergence.rst.
 noload-check: all
-	signoff sim sweeps/convergence.toml noload_check --corner tt --out build/noload/high
-	signoff sim sweeps/convergence.toml noload_check_low --corner tt --out build/noload/low
+	tclsh scripts/noload_check.tcl
+
+# Run the quiescent bench at every corner and at 0 C, 27 C and 70 C
+# It is too long for CI, so its results are recorded in the datasheet.
+noload-current: all
+	tclsh scripts/noload_current.tcl
 
 # Run the sweeps behind the datasheet's curves
 # It is too long for CI, so its results are recorded in doc/curves.rst.

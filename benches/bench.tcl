@@ -30,18 +30,30 @@ proc bench::pump_net {name} {
 }
 
 # Step control of the run
-# The slow process regenerates later and takes the slow window. A bench
+# The slow process regenerates later and takes the slow window, and the
+# fast process regenerates quickest and takes the fast one. A bench
 # started with -fine halves the step control, for the convergence study:
 # the window's spacing and trtol both halve.
 proc bench::step_options {} {
     set window step_window
     if {[setting PROCESS] eq "ss"} {
         set window step_window_slow
+    } elseif {[setting PROCESS] eq "ff"} {
+        set window step_window_fast
     }
     if {"-fine" in $::argv} {
         return [list window ${window}_fine trtol 0.5]
     }
     return [list window $window trtol ""]
+}
+
+# Whether the run draws mismatch
+# A mismatch sample's header switches the kit's mismatch on.
+proc bench::mismatch {} {
+    set channel [open [setting HEADER] r]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase -line {^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} $text]
 }
 
 # Say what the bench is doing
@@ -74,14 +86,21 @@ proc bench::write_deck {name options} {
     variable output_capacitance
     set defaults {vin 1.2 temp "" range 1 load 0 pull 0 code 0 vstart 1.80 stop 6u
         enable {pwl(0 0 200n 0 201n VIN)} saves {} extra {} window step_window trtol ""
-        stop_when ""}
+        stop_when "" ctrl transistors}
     set options [dict merge $defaults $options]
     dict with options {}
     set enable [string map [list VIN $vin] $enable]
     set text "mosdub $name\n"
     append text ".include [setting HEADER]\n"
     append text ".include [setting NETLIST]\n"
-    append text ".include $root/spice/mosdub.spice\n"
+    if {$ctrl eq "events"} {
+        append text ".include [events_top $vin $temp]\n"
+        append text ".include $root/build/ctrl/mosdub_ctrl_events.spice\n"
+    } elseif {$ctrl eq "transistors"} {
+        append text ".include $root/spice/mosdub.spice\n"
+    } else {
+        error "bench: ctrl is '$ctrl', expected transistors or events"
+    }
     append text ".include $root/build/step_window.spice\n"
     if {$temp ne ""} {
         append text ".temp $temp\n"
@@ -121,6 +140,7 @@ iload vout 0 [expr {$load + $pull}]
 
 xdut vin vout 0 clk vref en range trim0 trim1 trim2 trim3 trim4 mosdub
 .ic v(vout) = $vstart
+[latched_state $vin $vstart]
 $extra
 
 .control
@@ -137,6 +157,53 @@ print [witness_vectors]
     append text "wrdata [file join [setting DIR] $name.txt] [join [dict keys $saves] " "]\n"
     append text ".endc\n.end\n"
     set path [file join [setting DIR] $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Latched state of the flying nodes
+# With both phases at 0 after reset, plate 1 of each segment is low and
+# plate 2 high, so node 1 holds at VIN and node 2 at the output. Without
+# these the operating point puts both nodes of a held segment at one level,
+# where both switches of each side conduct. A discharged output has no
+# latched state to give, so the precharge sets the nodes.
+proc bench::latched_state {vin vstart} {
+    if {$vstart < $vin} {
+        return ""
+    }
+    set nodes {}
+    foreach segment {a b} {
+        lappend nodes "v(xdut.xpump.fly${segment}1) = $vin" "v(xdut.xpump.fly${segment}2) = $vstart"
+    }
+    return ".ic [join $nodes]"
+}
+
+# Top level with the logic as event cells
+# The copy replaces the transistor netlist of ctrl by its event model
+# (scripts/netlist_to_events.tcl), timed for this process, supply and
+# temperature from the transistor runs in benches/ctrl_timing.tcl.
+proc bench::events_top {vin temp} {
+    variable root
+    source [file join $root benches ctrl_timing.tcl]
+    set key [list [setting PROCESS] [format %.2f $vin] [format %g [expr {$temp eq "" ? [setting TEMP] : $temp}]]]
+    if {![dict exists $::ctrl_timing::table $key]} {
+        error "bench: no event timing for ctrl at $key in benches/ctrl_timing.tcl"
+    }
+    set parameters "vdd=$vin"
+    dict for {name value} [dict get $::ctrl_timing::table $key] {
+        append parameters " $name=${value}n"
+    }
+    set channel [open [file join $root spice mosdub.spice] r]
+    set text [read $channel]
+    close $channel
+    set pattern {\n(xctrl [^\n]*) mosdub_ctrl\n}
+    if {![regexp $pattern $text -> instance]} {
+        error "bench: spice/mosdub.spice has no xctrl instance of mosdub_ctrl"
+    }
+    regsub $pattern $text "\n$instance mosdub_ctrl_events $parameters\n" text
+    set path [file join [setting DIR] mosdub_events.spice]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -219,6 +286,26 @@ proc bench::case_saves {} {
     }
 }
 
+# Terminal pairs of the core devices
+# Gates sit on the partner flying node (and on VOUT or a flying node for the
+# n-well switches), so these pairs cover every gate-to-source, gate-to-drain
+# and gate-to-body voltage of a slice. The switch n-wells are read in
+# slice 0 only, because those of segment B carry no names in the extracted
+# netlist. They follow the same rule as those of segment A.
+set bench::core_pairs {
+    {flya1 flya2} {flya1 vin} {flya2 vin} {flya1 vout} {flya2 vout}
+    {flya2 nwa1} {flya1 nwa2} {vout nwa1} {vout nwa2} {flya1 nwa1} {flya2 nwa2}
+    {flyb1 flyb2} {flyb1 vin} {flyb2 vin} {flyb1 vout} {flyb2 vout}
+}
+
+# Node records of the core devices
+proc bench::core_saves {} {
+    return [list \
+        flya1 v(xdut.xpump.flya1) flya2 v(xdut.xpump.flya2) \
+        flyb1 v(xdut.xpump.flyb1) flyb2 v(xdut.xpump.flyb2) \
+        nwa1 v(xdut.xpump.[pump_net xslice0.nw1]) nwa2 v(xdut.xpump.[pump_net xslice0.nw2])]
+}
+
 # Decision period, one TICKD at 5 MHz CLK
 set bench::decision_period 100e-9
 
@@ -277,13 +364,15 @@ proc bench::case_figures {table load} {
         late [measure::late_flips $clock_rises $clock_falls [concat $flips_a $flips_b] 3e-9] \
         burst [measure::packets_per_decision $regulating $trip_overlap] \
         packets [llength $pumping] share [expr {double([llength $pumping]) / [llength $regulating]}] \
-        ripple "" efficiency "" \
+        ripple "" efficiency "" intervals "" \
         pump_level [expr {[llength $pumping] ? [measure::largest $pumping] : [lindex $vout end]}]]
     if {$load == 0} {
         set noload [measure::noload_mean $decisions $enable_settle $trip_spread]
         return [dict merge $figures $noload]
     }
-    lassign [measure::packet_window [measure::regulating_packets $flips_a $decision_period]] start stop
+    set packets [measure::regulating_packets $flips_a $decision_period]
+    dict set figures intervals [expr {[llength $packets] - 1}]
+    lassign [measure::packet_window $packets] start stop
     set mean [measure::window_mean $times $vout $start $stop]
     set input_power [measure::window_mean $times [lmap v $vin i [measure::column $table iin] {expr {$v * $i}}] $start $stop]
 
@@ -300,28 +389,44 @@ proc bench::case_figures {table load} {
     return $figures
 }
 
-# Run the four cases of the function and regulation benches
+# Run the cases of the function and regulation benches
 # Full-load cases start at 1.80 V and keep 2.5 us to 6 us of regulation,
 # the longer in the low range, whose packets come less often.
 # Each no-load case runs with a 20 uA pull, which moves the output by under
 # 0.5 mV a decision, so the trip level is found within that. It starts
-# 5 mV above the highest output at which the full-load case of its range
-# pumped. That output lies under the trip level by at most one droop and
-# the tap's lag, so the first packet comes within about 1.5 us. options go
-# to every case. With terminal pairs, each case also gives the largest
-# voltage across them as stress.
-proc bench::run_cases {prefix options {pairs {}}} {
+# 8 mV above the highest output at which the full-load case of its range
+# pumped, so that its first settled decision holds. That output lay up to
+# 3 mV under the no-load trip level at 1.4 V, and the output falls 2.3 mV
+# before the first settled decision. The first packet comes within about
+# 2 us. options go
+# to every case, and changes maps a case to options of its own. names picks
+# cases, all four by default. With terminal pairs, each case also gives the
+# largest voltage across them as stress.
+proc bench::run_cases {prefix options {pairs {}} {names {}} {changes {}}} {
     set cases {
         high_full   {range 1 load 150e-6 pull 0 vstart 1.80 stop 4u}
         high_noload {range 1 load 0 pull 20e-6 stop 3.5u}
         low_full    {range 0 load 20e-6 pull 0 vstart 1.80 stop 7.5u}
         low_noload  {range 0 load 0 pull 20e-6 stop 3.5u}
     }
+    if {[llength $names] == 0} {
+        set names [dict keys $cases]
+    }
     set results [dict create]
-    foreach {name case} $cases {
+    foreach name $names {
+        if {![dict exists $cases $name]} {
+            error "bench: no case $name"
+        }
+        set case [dict get $cases $name]
+        if {[dict exists $changes $name]} {
+            set case [dict merge $case [dict get $changes $name]]
+        }
         if {[dict get $case load] == 0} {
-            set full [dict get $results [string map {noload full} $name]]
-            dict set case vstart [format %.4f [expr {[dict get $full pump_level] + 0.005}]]
+            set full [string map {noload full} $name]
+            if {![dict exists $results $full]} {
+                error "bench: case $name needs $full before it"
+            }
+            dict set case vstart [format %.4f [expr {[dict get $results $full pump_level] + 0.008}]]
         }
         set table [run ${prefix}_$name [dict merge $options $case]]
         set figures [case_figures $table [dict get $case load]]
@@ -338,11 +443,11 @@ proc bench::run_cases {prefix options {pairs {}}} {
 # Trim a part
 # The part is trimmed once at 1.2 V and 27 C, high range, 150 uA, from one
 # untrimmed measurement of its mean output.
-proc bench::trim {} {
+proc bench::trim {{ctrl transistors}} {
     variable root
     source [file join $root tools trim.tcl]
     set options [dict merge [step_options] {range 1 load 150e-6 pull 0 vstart 1.80 stop 4u
-        vin 1.2 temp 27 code 0} [dict create saves [case_saves]]]
+        vin 1.2 temp 27 code 0} [dict create saves [case_saves] ctrl $ctrl]]
     set figures [case_figures [run trim_code0 $options] 150e-6]
     set mean [dict get $figures mean]
     set code [::trim::code $mean]

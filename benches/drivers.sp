@@ -30,7 +30,7 @@ ctickd tickd 0 30f
 
 * plate loads, the pump regulating at 1.80 V
 * Sense sources on the pump's VIN and VOUT pins read the charge of both
-* segments together.
+* segments together, for the netted figure.
 vout vout_source 0 1.80
 resr vout_source vout 0.1
 vin_sense vdut vin_pump 0
@@ -42,7 +42,35 @@ xpump vin_pump vout_pump 0 platea1 platea2 plateb1 plateb2 mosdub_pump
 
 .control
 set num_threads=1
+
+* fingers of each core switch in the extracted pump
+* Magic numbers the devices of the drawn pump. These are the names in the
+* netlist that signoff extracts from build/layout/mosdub_pump.gds. A switch
+* of segment A has two fingers. The four slices of segment B sit on the
+* same four nets, so each list of segment B holds the eight fingers of one
+* switch over all four slices. A finger that is missing from the netlist
+* or sits on other nets fails the map check below.
+set a1_out = ( x14 x69 )
+set a2_out = ( x6 x62 )
+set b1_out = ( x11 x21 x24 x37 x40 x53 x55 x66 )
+set b2_out = ( x3 x4 x18 x19 x29 x35 x50 x61 )
+set a1_in = ( x1 x9 )
+set a2_in = ( x33 x41 )
+set b1_in = ( x15 x20 x26 x36 x38 x44 x45 x52 )
+set b2_in = ( x0 x8 x27 x28 x47 x56 x59 x68 )
+
+* save the plates, pins, nodes and fingers
 save v(clk) v(tick) v(tickd) v(platea1) v(platea2) v(plateb1) v(plateb2) v(emf) i(vmeas) i(vin_sense) i(vout_sense)
+save v(vin_pump) v(vout_pump) v(xpump.flya1) v(xpump.flya2) v(xpump.flyb1) v(xpump.flyb2)
+set pfet = msky130_fd_pr__pfet_01v8_lvt
+set nfet = msky130_fd_pr__nfet_01v8
+foreach dev $a1_out $a2_out $b1_out $b2_out
+  save @m.xpump.{$dev}.{$pfet}[id] @m.xpump.{$dev}.{$pfet}[vds]
+end
+foreach dev $a1_in $a2_in $b1_in $b2_in
+  save @m.xpump.{$dev}.{$nfet}[id] @m.xpump.{$dev}.{$nfet}[vds]
+end
+
 tran 0.05n 1250n
 let half = 0.5 * v(emf)[0]
 let lo = 0.2 * v(emf)[0]
@@ -92,16 +120,128 @@ let df = td4 - tr4
 * idle current over two CLK periods with the phases constant
 meas tran qidle integ i(vmeas) from=240n to=640n > /dev/null
 
-* forward and backward charge per packet over the last four flips
+* netted charge per packet over the last four flips
 * Forward charge leaves the pump at VOUT. Backward charge enters it at VOUT
-* through a PMOS in a both-low interval, or leaves it into VIN through an
-* NMOS in a both-high one. Each sense source reads current from its first
-* node to its second. Both segments flip together, so a backward current of
-* one side is not hidden by a forward one of its partner.
+* or leaves it into VIN. The pins net every switch of a side, so this
+* figure reads low and is kept only beside the per-switch one.
 let forward = i(vout_sense) * (i(vout_sense) gt 0)
 let backward = -i(vout_sense) * (i(vout_sense) lt 0) - i(vin_sense) * (i(vin_sense) lt 0)
 meas tran qforward integ forward from=850n to=1250n > /dev/null
 meas tran qbackward integ backward from=850n to=1250n > /dev/null
+
+* voltage across each switch, positive in its forward direction
+* An output switch conducts forward from its node into VOUT, an input
+* switch from VIN into its node.
+let drop_a1_out = v(xpump.flya1) - v(vout_pump)
+let drop_a2_out = v(xpump.flya2) - v(vout_pump)
+let drop_b1_out = v(xpump.flyb1) - v(vout_pump)
+let drop_b2_out = v(xpump.flyb2) - v(vout_pump)
+let drop_a1_in = v(vin_pump) - v(xpump.flya1)
+let drop_a2_in = v(vin_pump) - v(xpump.flya2)
+let drop_b1_in = v(vin_pump) - v(xpump.flyb1)
+let drop_b2_in = v(vin_pump) - v(xpump.flyb2)
+
+* channel current of each switch, summed over its fingers
+* ngspice gives the BSIM4 drain current [id] in the device's own
+* orientation, so its sign does not give the direction of the terminal
+* current. A channel always conducts from the higher of drain and source
+* to the lower, so the direction comes from the voltage across the switch.
+* Capacitive currents at the terminals are left out. The [vds] of each
+* finger must follow the voltage across its switch. It is read inside the
+* series resistances, so on the right nets it differs by a few millivolts
+* on average, and on wrong ones by hundreds. gap is preset to 1 V, so a
+* finger that is not in the netlist fails the check too.
+let map_v = 0
+foreach switch a1_out a2_out b1_out b2_out a1_in a2_in b1_in b2_in
+  let current_{$switch} = 0 * time
+end
+foreach dev $a1_out
+  let gap = 1
+  let current_a1_out = current_a1_out + abs(@m.xpump.{$dev}.{$pfet}[id])
+  let gap = abs(abs(@m.xpump.{$dev}.{$pfet}[vds]) - abs(drop_a1_out))
+  let map_v = map_v + (mean(gap) gt map_v) * (mean(gap) - map_v)
+end
+foreach dev $a2_out
+  let gap = 1
+  let current_a2_out = current_a2_out + abs(@m.xpump.{$dev}.{$pfet}[id])
+  let gap = abs(abs(@m.xpump.{$dev}.{$pfet}[vds]) - abs(drop_a2_out))
+  let map_v = map_v + (mean(gap) gt map_v) * (mean(gap) - map_v)
+end
+foreach dev $b1_out
+  let gap = 1
+  let current_b1_out = current_b1_out + abs(@m.xpump.{$dev}.{$pfet}[id])
+  let gap = abs(abs(@m.xpump.{$dev}.{$pfet}[vds]) - abs(drop_b1_out))
+  let map_v = map_v + (mean(gap) gt map_v) * (mean(gap) - map_v)
+end
+foreach dev $b2_out
+  let gap = 1
+  let current_b2_out = current_b2_out + abs(@m.xpump.{$dev}.{$pfet}[id])
+  let gap = abs(abs(@m.xpump.{$dev}.{$pfet}[vds]) - abs(drop_b2_out))
+  let map_v = map_v + (mean(gap) gt map_v) * (mean(gap) - map_v)
+end
+foreach dev $a1_in
+  let gap = 1
+  let current_a1_in = current_a1_in + abs(@m.xpump.{$dev}.{$nfet}[id])
+  let gap = abs(abs(@m.xpump.{$dev}.{$nfet}[vds]) - abs(drop_a1_in))
+  let map_v = map_v + (mean(gap) gt map_v) * (mean(gap) - map_v)
+end
+foreach dev $a2_in
+  let gap = 1
+  let current_a2_in = current_a2_in + abs(@m.xpump.{$dev}.{$nfet}[id])
+  let gap = abs(abs(@m.xpump.{$dev}.{$nfet}[vds]) - abs(drop_a2_in))
+  let map_v = map_v + (mean(gap) gt map_v) * (mean(gap) - map_v)
+end
+foreach dev $b1_in
+  let gap = 1
+  let current_b1_in = current_b1_in + abs(@m.xpump.{$dev}.{$nfet}[id])
+  let gap = abs(abs(@m.xpump.{$dev}.{$nfet}[vds]) - abs(drop_b1_in))
+  let map_v = map_v + (mean(gap) gt map_v) * (mean(gap) - map_v)
+end
+foreach dev $b2_in
+  let gap = 1
+  let current_b2_in = current_b2_in + abs(@m.xpump.{$dev}.{$nfet}[id])
+  let gap = abs(abs(@m.xpump.{$dev}.{$nfet}[vds]) - abs(drop_b2_in))
+  let map_v = map_v + (mean(gap) gt map_v) * (mean(gap) - map_v)
+end
+
+* charge of each switch by direction over the last four flips
+* The leakage is the mean backward current over quiet intervals, the 18 ns
+* after each CLK edge and before the flip that follows it, and comes off
+* the backward charge as that mean times the 400 ns of the integral. A
+* switch is off before two of the four flips and on before the other two,
+* so the mean covers both of its held states. The hold before the flips
+* does not serve, because at ff_hot a recharged node ends a half period
+* 0.12 V below VIN and its delivering partner 0.1 V above VOUT, which cuts
+* the off output switch's leakage to a fifth of that in the hold. Leakage
+* runs backward in either held state, so nothing comes off the forward
+* charge.
+foreach switch a1_out a2_out b1_out b2_out a1_in a2_in b1_in b2_in
+  let along = current_{$switch} * (drop_{$switch} gt 0)
+  let against = current_{$switch} * (drop_{$switch} lt 0)
+  meas tran qforward_{$switch} integ along from=850n to=1250n > /dev/null
+  meas tran qbackward_{$switch} integ against from=850n to=1250n > /dev/null
+  let leak = 0
+  let k = 0
+  while k <= 3
+    let start = 852n + k * 100n
+    let stop = 870n + k * 100n
+    meas tran quiet avg against from=$&start to=$&stop > /dev/null
+    let leak = leak + quiet / 4
+    let k = k + 1
+  end
+  let back_{$switch}_pct = 100 * (qbackward_{$switch} - leak * 400n) / qforward_{$switch}
+end
+
+* largest share of any switch
+* Each switch is judged against its own forward charge, not the packet's.
+* An output switch of segment A carries a fifth of a packet, so against
+* the packet its backward charge would read five times low.
+* The share of one slice of segment B is that of its segment, since the
+* four slices are the same devices on the same nets.
+let backward_pct = back_a1_out_pct
+foreach switch a2_out b1_out b2_out a1_in a2_in b1_in b2_in
+  let backward_pct = backward_pct + (back_{$switch}_pct gt backward_pct) * (back_{$switch}_pct - backward_pct)
+end
 
 let skew_a_ns = skew_a * 1e9
 let skew_b_ns = skew_b * 1e9
@@ -111,8 +251,17 @@ let tick_width_ns = min(wr, wf) * 1e9
 let tickd_delay_ns = max(dr, df) * 1e9
 let idle_ua = qidle / 400n * 1e6
 let forward_pc = qforward / 4 * 1e12
-let backward_pct = 100 * qbackward / qforward
+let netted_pct = 100 * qbackward / qforward
+let map_mv = map_v * 1e3
 print skew_a_ns skew_b_ns fall_a_ns fall_b_ns tick_width_ns tickd_delay_ns idle_ua
-print forward_pc backward_pct
+print forward_pc netted_pct
+print back_a1_out_pct back_a2_out_pct back_b1_out_pct back_b2_out_pct
+print back_a1_in_pct back_a2_in_pct back_b1_in_pct back_b2_in_pct
+echo "switch map: fingers off their switch by $&map_mv mV on average at most"
+if map_v lt 0.1
+  print backward_pct
+else
+  echo "drivers: a listed finger is not on its switch's nets, so backward_pct is not given"
+end
 .endc
 .end

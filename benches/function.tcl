@@ -4,25 +4,12 @@ source [file join [file dirname [info script]] bench.tcl]
 
 set vdd [bench::setting VDD]
 
-# Terminal pairs of the core devices
-# Gates sit on the partner flying node (and on VOUT or a flying node for the
-# n-well switches), so these pairs cover every gate-to-source, gate-to-drain
-# and gate-to-body voltage of a slice. The switch n-wells are read in
-# slice 0 only, because those of segment B carry no names in the extracted
-# netlist. They follow the same rule as those of segment A.
-set core_pairs {
-    {flya1 flya2} {flya1 vin} {flya2 vin} {flya1 vout} {flya2 vout}
-    {flya2 nwa1} {flya1 nwa2} {vout nwa1} {vout nwa2} {flya1 nwa1} {flya2 nwa2}
-    {flyb1 flyb2} {flyb1 vin} {flyb2 vin} {flyb1 vout} {flyb2 vout}
-}
-set saves [concat [bench::case_saves] [list \
-    flya1 v(xdut.xpump.flya1) flya2 v(xdut.xpump.flya2) \
-    flyb1 v(xdut.xpump.flyb1) flyb2 v(xdut.xpump.flyb2) \
-    nwa1 v(xdut.xpump.[bench::pump_net xslice0.nw1]) nwa2 v(xdut.xpump.[bench::pump_net xslice0.nw2])]]
+# Record the core nodes
+set saves [concat [bench::case_saves] [bench::core_saves]]
 
 # Run the four cases untrimmed at the corner's supply
 set options [dict merge [bench::step_options] [dict create vin $vdd code 0 saves $saves]]
-set results [bench::run_cases function $options $core_pairs]
+set results [bench::run_cases function $options $bench::core_pairs]
 
 # Print the figures
 set errors [lmap {name figures} $results {expr {1e3 * ([dict get $figures mean] - 1.800)}}]

@@ -94,21 +94,27 @@ set headroom [model::run $low_parameters headroom [dict create vin 1.1 vref 1.0 
     settle_us 2 window_us 20] $folder]
 
 # Run the transistor case
-# The same case on transistors, untrimmed, at the corner's supply.
-set options [dict merge [bench::step_options] [dict create vin $vdd range 1 load 150e-6 pull 0 \
-    vstart $output_level stop 4u code 0 saves [bench::case_saves]]]
-set figures [bench::case_figures [bench::run model_transistor $options] 150e-6]
-set transistor [expr {100 * [dict get $figures efficiency]}]
+# The same case on transistors, untrimmed, at the corner's supply. Only
+# model_agreement reads it, at tt, so other corners leave it out unless the
+# bench runs with -agreement (the records outside CI).
+set efficiency [dict get $model efficiency_pct]
+if {[bench::setting CORNER] eq "tt" || "-agreement" in $argv} {
+    set options [dict merge [bench::step_options] [dict create vin $vdd range 1 load 150e-6 pull 0 \
+        vstart $output_level stop 4u code 0 saves [bench::case_saves]]]
+    set figures [bench::case_figures [bench::run model_transistor $options] 150e-6]
+    set transistor [expr {100 * [dict get $figures efficiency]}]
+    measure::figure agreement_pp [expr {abs($efficiency - $transistor)}]
+    measure::figure efficiency_transistor_pct $transistor
+    measure::figure mean_transistor_v [dict get $figures mean] %.5f
+    measure::figure share_transistor [dict get $figures share]
+} else {
+    bench::say "no row reads the transistor case at [bench::setting CORNER], so it is left out"
+}
 
 # Print the figures
-set efficiency [dict get $model efficiency_pct]
-measure::figure agreement_pp [expr {abs($efficiency - $transistor)}]
 measure::figure efficiency_model_pct $efficiency
-measure::figure efficiency_transistor_pct $transistor
 measure::figure mean_model_v [dict get $model mean_v] %.5f
-measure::figure mean_transistor_v [dict get $figures mean] %.5f
 measure::figure share_model [dict get $model share]
-measure::figure share_transistor [dict get $figures share]
 measure::figure pump_current_ua [dict get $headroom current_ua]
 foreach name {PMOS_A_OHM NMOS_A_OHM PMOS_B_OHM NMOS_B_OHM} {
     measure::figure [string tolower $name] [dict get $parameters $name]

@@ -16,6 +16,17 @@ vtrim4 trim4 0 0
 
 xdiv vout vin 0 trim0 trim1 trim2 trim3 trim4 tap mosdub_divider
 
+* Tighten the solution tolerances
+* At the default reltol the solution after each 10 mV point can stop
+* 0.02 mV short in the threshold. The 1 mV sweep met the tight one within
+* 0.01 mV either way.
+.option reltol=1e-6 vntol=1e-9
+
+* Sweep 60 mV around each code's nominal threshold
+* The tap is linear in the output to well within 0.01 mV over 10 mV, so
+* the interpolation of meas finds the threshold from 10 mV steps. A code
+* whose threshold lies outside its window writes a line that the reader
+* rejects, since a failed meas would keep the previous code's value.
 .control
 op
 let vinlevel = v(vin)
@@ -50,9 +61,16 @@ while code < 16
     end
     let bit = bit + 1
   end
-  dc vout 1.6 2.0 1m
+  let start = 1.77 + (code + 0.5) * 7.9e-3
+  let stop = start + 0.06
+  dc vout $&start $&stop 10m
+  let threshold = 0
   meas dc threshold when v(tap)=v(vref)
-  echo "threshold $&code $&threshold" >> thresholds.txt
+  if threshold > 0
+    echo "threshold $&code $&threshold" >> thresholds.txt
+  else
+    echo "no threshold for code $&code between $&start V and $&stop V" >> thresholds.txt
+  end
   setplot const
   let code = code + 1
 end

@@ -139,44 +139,97 @@ the sign-off ran to its end, so its three schematic figures at tt and
 converged. The datasheet quotes only the trimmed error from that run. The
 full table is in build/fine/records.txt after a run.
 
+ctrl as event cells
+-------------------
+
+Outside 1.2 V, where only the efficiency rows read it with ctrl on
+transistors, the regulation bench runs ctrl as XSPICE event cells
+(``scripts/netlist_to_events.tcl``, from the same Yosys netlist as the
+transistor ctrl). Each output of the event model leaves through a buffer
+with its own rise and fall delays and a linear ramp.
+``make ctrl-timing`` takes those from transistor runs of
+``benches/ctrl_calibrate.tcl`` at every process, supply and temperature at
+which the event model runs, and writes ``benches/ctrl_timing.tcl``. The
+TICKD to PHASE_A delay, for example, is 1.05 ns rising and 0.92 ns falling
+at tt, 1.2 V and 27 C, and 4.05 ns and 3.46 ns at ss, 1.1 V and 0 C. The
+event model draws no current, which is why the efficiency rows and the
+quiescent bench keep the transistors. It also draws no mismatch of ctrl's
+own devices, which move its delays by picoseconds.
+
+``make ctrl-events-check`` runs ``scripts/ctrl_events_check.tcl``. It runs
+the regulation bench as ``signoff/mosdub.toml`` runs it and with ctrl on
+transistors everywhere (``sweeps/ctrl_events.toml``), at every corner at
+1.1 V and 1.4 V, and at tt and 1.1 V over two mismatch samples as well,
+and compares every figure with the limits of the study above. It was run
+once on 2026-12-26 on the working tree over commit 4bc96b5, with the
+benches of this release and the divider of v0.3, three runs side by side.
+Every figure was within its limit, and the trim code was the same in every
+run.
+
+==============================  ======  ================================  ==========================
+Figure                          Limit   Largest change, events less       Where
+                                        transistors
+==============================  ======  ================================  ==========================
+Mean of a case                  0.5 mV  -0.36 mV (1.8028 V, 1.8032 V)     ss_cold, 1.4 V, high range
+                                                                          with no load
+Trimmed error                   0.5 mV  -0.36 mV                          ss_cold, 1.4 V
+Untrimmed error at trim         0.5 mV  +0.28 mV                          tt
+Ripple at 150 uA                1 mV    +0.03 mV                          tt, 1.4 V
+Trim code                       none    0                                 every run
+==============================  ======  ================================  ==========================
+
+Every other mean moved by 0.11 mV or less. The runs with ctrl as event
+cells took 240 s to 464 s each against 567 s to 1,003 s on transistors, on
+a machine running eight to ten simulations at once.
+
 No-load mean against a full-length run
 --------------------------------------
 
-A no-load case runs 3.5 us under a 20 uA bench pull and takes its mean as
-the trip level plus half the lift of one packet. ``make noload-check`` runs
-``benches/noload_check.tcl`` at tt in each range. It takes the short mean as
-the benches do, and then runs with no load for 60 us from 2 mV below the trip
-level, long enough for whole settled packet intervals, and averages over
-them.
+A no-load case of the function and regulation benches runs 3.5 us under a
+20 uA bench pull, from 8 mV above the highest output at which its range's
+full-load case pumped, and takes its mean as the trip level plus half the
+lift of one packet. ``benches/noload_check.tcl`` runs that full-load case
+and that short case as the benches do, with ctrl on transistors, and then a
+full-length run of the same range with no load and no pull. The full-length
+run starts 0.4 mV above the short case's trip level with every segment
+latched in phase 0, and an event-cell counter on PHASE_A stops it at the
+flip that completes its intervals. Its mean output and its input current
+(the cell's sense source) are averaged over whole packet intervals, from
+the first packet after the first holding decision to the last packet. A
+low-range run holds three whole intervals. A high-range interval lasts
+25 us to 40 us with no load, so a high-range run holds one.
 
-``make noload-check`` was run once on 2026-12-25 at tt and 1.2 V, with
-trim code 0, on the design of commit 47d97f7. Its two ``signoff sim``
-commands ran side by side, and each long run took about 1,140 s.
+``tclsh scripts/noload_check.tcl`` runs the check in both ranges at every
+corner and at 1.1 V and 1.4 V, two runs at a time, through
+``sweeps/convergence.toml``, and prints the table below. A short mean that
+differs from the full-length mean by more than 0.5 mV, the limit of a mean
+in the study above, or a run that fails, fails the check. The options
+``-ranges``, ``-corners`` and ``-supplies`` run part of it.
 
-=====================  ================  ===============  ==========  =====================
-Range                  Short mean        Full-length      Difference  Long run
-=====================  ================  ===============  ==========  =====================
-High, both segments    1.81346 V         1.80964 V        +3.82 mV    2 packets in 60 us
-Low, segment A         1.80573 V         1.80557 V        +0.17 mV    16 packets in 60 us
-=====================  ================  ===============  ==========  =====================
+Results
+~~~~~~~
 
-The low range agrees. In the high range the short mean reads 3.8 mV high. In
-the full-length run the first packet, at 0.5 us, lifted the output by 18.4
-mV, and the second, after 39 us with no packet, by only 10.2 mV. Each lift
-is read from the run's table over 0.4 us after the phase flip, with the
-droop added back. The likely cause is that the flying capacitors lose charge
-while the pump idles, so that a packet after a long interval moves less than
-the first packet of a short case, whose flying capacitors start from the
-operating point. The run saved no flying-node voltage, so this was not read.
-With no load the output droops by 0.41 mV a microsecond, and a high-range
-interval lasts about 25 us to 40 us.
+The check was run on 2026-12-26 on the working tree over commit 4bc96b5, on a
+divider netlist taken while the divider's redesign was under way (a string
+of about 0.25 uA), with trim code 0, the pump extracted and the other
+blocks from their schematics. Only the runs below finished. The input
+current is at the run's own supply.
 
-Every no-load mean of the high range in the function and regulation
-benches is therefore taken from the larger packet, and reads up to about
-4 mV high at tt. In the clean-clone CI run of commit 6ac919a every
-no-load mean of the high range lay at least 3.4 mV above 1.800 V, where a
-mean 3.8 mV lower would lie no further from 1.800 V, so the error rows read
-pessimistically.
-The real-number model of the next release is to give the no-load interval
-at every corner.
+=====  ======  ======  ==========  ===========  ==========  ==========  =========  ==========
+Range  Corner  Supply  Short mean  Full-length  Difference  Input       Intervals  Interval
+=====  ======  ======  ==========  ===========  ==========  ==========  =========  ==========
+Low    tt      1.1 V   1.80701 V   1.80707 V    -0.06 mV    4.608 uA    3          4.93 us
+=====  ======  ======  ==========  ===========  ==========  ==========  =========  ==========
 
+Every low-range short mean that ran agrees with its full-length run within
+the limit.
+
+The other runs were not made: the low range at ss_cold and ff_hot, and the
+high range at every corner and supply. The high range is where an earlier
+form of this check, with the flying nodes started where both switches of a
+segment conduct and a 60 us no-load run from 2 mV below the trip level,
+read the short mean 3.82 mV above the full-length one at tt and 1.2 V
+(1.81346 V against 1.80964 V). That difference exceeds the limit, and it is
+not yet shown whether the latched start removes it. Until the high range
+has run, the no-load means of the high range in the function and
+regulation benches are not shown to within 0.5 mV of a full-length run.

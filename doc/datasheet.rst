@@ -28,6 +28,11 @@ ABOVE. The output therefore sits in a small sawtooth just above the trip
 level, and a packet comes only when the load has drawn the output below it.
 You can read the operation in detail in the README.
 
+The divider is a string of 243 equal units of res_high_po_1p41, about
+8.5 Mohm, which draws 0.21 uA from VOUT in every mode. Each trim code moves
+its tap by one unit, through five switches on every path, so a step's
+spread over mismatch is that of one unit.
+
 Pins
 ----
 
@@ -434,9 +439,11 @@ Trim each part once, at 1.2 V, 27 C, 150 uA and RANGE high:
 2. Measure the mean output over a whole number of microseconds.
 3. Map that one measurement to a code with ``tclsh tools/trim.tcl VOLTS``,
    which prints the code. It computes round((1.800 V - output) / 7.895 mV)
-   and clamps it to -16 to 15, with a warning, for an output beyond the
-   span of 1.6776 V to 1.9303 V. It refuses an input that is not one plain
-   number between 1.1 V and 2.8 V.
+   and clamps it to -16 to 15, with a warning beyond the span. It fails,
+   with a message and a non-zero exit, where the clamped code would leave
+   the output more than 40 mV from 1.800 V, so a part whose pump never ran
+   is not programmed as trimmed. It also refuses an input that is not one
+   plain number between 1.1 V and 2.8 V.
 4. Program that code and hold it over supply, temperature, load and range.
 
 The trim span is at least 120 mV each side at every corner and the step
@@ -521,6 +528,7 @@ To simulate the IP on transistors, feed VIN from a source with about 10 ohm
 and 1 uF at the pin, CLK from a kit gate on VIN, and VREF through up to
 10 kohm, and load VOUT with 4.7 nF. A StrongARM regenerates in tens of
 picoseconds and Gear integration with longer steps damps it, so hold the
-time step near 125 ps from 0.5 ns to 5 ns after every CLK edge, as the
-benches do with ``build/step_window.spice``, and use trtol 1. A decision
-otherwise can go the wrong way near the threshold.
+time step short from 0.5 ns to 5 ns after every CLK edge, as the benches
+do with ``build/step_window.spice`` (source corners 250 ps apart, 125 ps
+for fast transistors), and use trtol 1. A decision otherwise can go the
+wrong way near the threshold.

@@ -381,3 +381,142 @@ finding below was shown with a run.
      - None. Counting it twice moved the model's efficiency at tt by 0.15
        points.
      - doc/model.rst
+
+Review of v0.3
+--------------
+
+A review of v0.3 read the netlists, the layout and the waveforms, ran cases
+that no row covers, and traced figures back to their simulations. The
+findings below belong to this release. D4 to D6, D8, D14 to D16 and D18 to
+D20 come with later releases and are not built yet. Figures are on the pump
+extracted and the other blocks from their schematics unless a row says
+otherwise, and each names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The trim held only without mismatch. Over eight samples the largest
+       step read 8.11 mV to 8.51 mV and two spans 116.1 mV and 119.1 mV,
+       because a binary bit swapped up to 31 units of 1.5% sigma.
+     - trim_step and trim_span on silicon
+     - A tap-select string moves one unit a code, through five NMOS switches
+       on every path, with units of res_high_po_1p41 at 0.145% sigma and
+       bodies split between VOUT and ground so that the tap follows VOUT
+       (doc/failures/trim-mismatch.rst, divider-tap-tail.rst).
+     - trim_step_mismatch and trim_span_mismatch, locked, over eight
+       samples in CI. ``signoff sim ... trim --samples 8`` gave steps of
+       7.90 mV to 7.92 mV and spans of 121.7 mV or more at every corner.
+   * - D2
+     - Held segments started at the symmetric point, where both switches of
+       each side conduct (segment B at 1.66 V to 1.68 V through every
+       low-range function run at tt).
+     - Quiescent and low-range efficiency
+     - bench::write_deck starts every flying node of a charged case in the
+       latched state of phase 0, node 1 at VIN and node 2 at the output, and
+       the quiescent bench checks that the held segment stays latched
+       (doc/failures/held-segment-state.rst).
+     - ``tests/bench.test`` (latched state). Every whole-regulator row of
+       the closing CI run, with the figures before and after in the README.
+   * - D3
+     - The quiescent row and every no-load mean came from runs with a
+       20 uA pull, computed from the trip level, the lift and the packet
+       rate.
+     - Honesty of the quiescent row
+     - The quiescent bench runs the low range with no load and no pull for
+       three whole packet intervals after it settles, and averages the cell
+       current over them (doc/failures/noload-condition.rst).
+     - quiescent row in CI. ``make noload-check`` compares the short
+       no-load means with full-length runs (doc/convergence.rst).
+   * - D7
+     - No no-load current over temperature (17.1 uA at ff_hot, partly D2).
+     - Datasheet
+     - ``make noload-current`` runs the quiescent bench at every corner and
+       at 0 C, 27 C and 70 C.
+     - The datasheet's no-load table.
+   * - D9
+     - backward_charge netted the pin currents and read 0.53% at ss_cold
+       against 0.67% per device.
+     - Guard of finding 1
+     - The drivers bench integrates each core switch by its direction, with
+       the leakage taken out, and reads the largest share of any switch
+       (doc/failures/backward-netted.rst).
+     - backward_charge: 0.285% at tt, 0.981% at ss_cold, 0.026% at
+       ff_hot (``signoff sim ... drivers``), against 0.188%, 0.532% and
+       0.022% netted.
+   * - D10
+     - The ripple came from five packet intervals at ff_hot and 1.4 V.
+     - Ripple row reads low
+     - At 1.4 V the high-range full-load case runs 14 us and the bench fails
+       under 20 intervals (doc/failures/ripple-window.rst).
+     - ripple row, with ripple_intervals printed beside it.
+   * - D11
+     - Convergence was shown for the function and startup benches only,
+       and the halved schematic run at tt, 1.1 V, low range failed with
+       "Timestep too small".
+     - Honesty of every regulation row
+     - ``make convergence`` covers the function, startup, regulation
+       (ss_cold at 1.1 V, ff_hot at 1.4 V) and quiescent benches and every
+       stress figure. The failed run stopped at a corner of the halved step
+       window, whose times had been rounded to four digits. They are now
+       written exactly (doc/failures/halved-window-corners.rst).
+     - doc/convergence.rst.
+   * - D12
+     - The model-moving circuit fault edited the layout script.
+     - Fault coverage
+     - The pump is drawn from the sizes of its schematics, so a slip there
+       reaches the drawn pump and the model. The layout patch is kept as a
+       layout fault.
+     - ``pump_capacitor_slip`` fails model_headroom (145.7 uA at tt,
+       129.6 uA at ss_cold, 162.7 uA at ff_hot against 180 uA).
+       ``layout_narrow_capacitors`` fails LVS in
+       ``signoff/mosdub_pump.toml``.
+   * - D13
+     - README claims had no record, core_stress covered steady cases only,
+       and model_headroom's supply read 1.2 V.
+     - Honesty
+     - The closing CI run's table is committed under doc/records/ with the
+       command that wrote it. The startup bench prints the stress of the
+       start-up and the re-enable as the own row startup_stress, at 1.4 V. The row's
+       text names the 1.1 V input of its case.
+     - doc/records/ci.md, startup_stress in CI.
+   * - D17
+     - ``tclsh tools/trim.tcl 1.2`` printed 15 and exited 0.
+     - Production
+     - The script fails where the clamped code leaves the output more than
+       40 mV from 1.800 V (doc/failures/trim-dead-part.rst).
+     - ``tests/trim.test``.
+   * - D21
+     - CI took 40 minutes here and more than 120 minutes on another machine
+       of this kind.
+     - A submission may not land
+     - The regulation bench runs only the cases that its rows read at each
+       supply, and ctrl as XSPICE event cells timed from transistor runs
+       outside 1.2 V. The profile showed that the step window took half of
+       each whole-regulator run, so its corners now sit 250 ps apart instead
+       of 125 ps. The long single runs start first, and the start-up stress
+       row reads 1.4 V instead of repeating the slow corner's 1.1 V run. The
+       trim bench interpolates 10 mV sweeps, and the model bench runs its
+       transistor case at tt only.
+     - The README's CPU table from the closing clean-clone CI run, ``make
+       profile``, ``make convergence`` (250 ps against 125 ps) and ``make
+       ctrl-events-check`` (doc/convergence.rst).
+   * - P1
+     - With 0.5% units a step of 7.93 mV fails its window 3.8% of the
+       time.
+     - trim_step_mismatch
+     - Every unit is 0.25% sigma or better (0.145% for the units, 0.128% for
+       the adjust resistor), checked with a 300-instance mismatch run.
+     - trim_step_mismatch and trim_span_mismatch.
+   * - P2
+     - The 1.81 Mohm string drew 1 uA from VOUT, a third of the no-load
+       current.
+     - No-load budget
+     - The string is 7.2 Mohm or more and draws at most 0.25 uA at 1.8 V.
+     - quiescent row.

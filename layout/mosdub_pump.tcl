@@ -1,16 +1,176 @@
 # mosdub pump layout
 
-# Device sizes of mosdub_core and mosdub_capbank
-set nmos_w 4.8
-set nmos_l 0.15
-set nmos_nf 2
-set switch_w 8
-set switch_l 0.35
-set switch_nf 2
-set well_w 1
-set well_l 0.15
-set cap_w 89.5
-set cap_l 89.5
+set root [file dirname [file dirname [file normalize [info script]]]]
+set core_netlist [file join $root build netlist mosdub_core.spice]
+set bank_netlist [file join $root build netlist mosdub_capbank.spice]
+set gds [file join $root build layout mosdub_pump.gds]
+
+# The device sizes, models and unit counts below come from the netlisted
+# schematics and nowhere else, so a size changed in xschem/ is drawn.
+# Spacing, routing, wells and the placement of the five slices of
+# spice/mosdub_pump.spice, which no schematic sets, stay in this script.
+
+# Stop with a message
+proc fail {text} {
+    puts "draw mosdub_pump: $text"
+    exit 1
+}
+
+# Read the kit devices of a netlist
+# Gives a dict from instance name (without its X) to its nodes, model and
+# parameters, with the parameter names in lower case.
+proc read_devices {path} {
+    if {![file readable $path]} {
+        fail "no netlist at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set devices [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^[Xx](\S+)\s+(.*)$} $line -> name rest]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $rest]
+        set first [lsearch -glob $words *=*]
+        if {$first < 1} {
+            fail "$name in $path has no model or no parameters"
+        }
+        set params [dict create]
+        foreach word [lrange $words $first end] {
+            if {![regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                fail "$name in $path has '$word' among its parameters"
+            }
+            dict set params [string tolower $key] $value
+        }
+        dict set devices $name [dict create \
+            nodes [lrange $words 0 [expr {$first - 2}]] \
+            model [lindex $words [expr {$first - 1}]] \
+            params $params]
+    }
+    return $devices
+}
+
+# Read one size of a device
+# Only a plain positive number in um is taken; an expression or a unit
+# suffix fails here rather than being read wrongly.
+proc size_of {devices path name key} {
+    if {![dict exists $devices $name]} {
+        fail "$name is not in $path"
+    }
+    set params [dict get $devices $name params]
+    if {![dict exists $params $key]} {
+        fail "$name in $path has no $key"
+    }
+    set value [dict get $params $key]
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+        fail "$name in $path has $key=$value, not a positive number"
+    }
+    return $value
+}
+
+# Check that a device is drawn once
+proc check_single {devices path name} {
+    set params [dict get $devices $name params]
+    foreach key {m mult mf} {
+        if {[dict exists $params $key] && [dict get $params $key] ne "1"} {
+            fail "$name in $path has $key=[dict get $params $key], but the layout draws one device an instance"
+        }
+    }
+}
+
+# Check that a netlist holds exactly the devices the floorplan draws
+proc check_names {devices path names} {
+    set found [lsort [dict keys $devices]]
+    if {$found ne [lsort $names]} {
+        fail "$path holds '$found', but the floorplan draws '[lsort $names]'"
+    }
+}
+
+# Contact offsets of the kit generators in um
+# Each gives the source-to-drain contact pitch less L, the gate pad's offset
+# from a finger's centre less L / 2, and the reach of the gate pad and of the
+# guard ring beyond half the finger. The routing is drawn for these models.
+set generator_offsets {
+    sky130_fd_pr__nfet_01v8 {0.33 0.165 0.275 0.785}
+    sky130_fd_pr__pfet_01v8 {0.29 0.145 0.32 0.83}
+    sky130_fd_pr__pfet_01v8_lvt {0.29 0.145 0.32 0.83}
+}
+
+# Read one kind of core transistor
+# Every instance of the kind must match the first, since the layout draws
+# them alike from one size. Sets ${kind}_w, _l, _nf and _model.
+proc read_transistors {kind names models fingers} {
+    global core core_netlist
+    upvar #0 ${kind}_w w ${kind}_l l ${kind}_nf nf ${kind}_model model
+    set first [lindex $names 0]
+    set model [dict get $core $first model]
+    if {[lsearch -exact $models $model] < 0} {
+        fail "$first in $core_netlist is $model, but the $kind routing is drawn for [join $models { or }]"
+    }
+    set w [size_of $core $core_netlist $first w]
+    set l [size_of $core $core_netlist $first l]
+    set nf [size_of $core $core_netlist $first nf]
+    if {![string is integer -strict $nf] || $nf != $fingers} {
+        fail "$first in $core_netlist has nf=$nf, but the $kind routing joins $fingers"
+    }
+    foreach name $names {
+        check_single $core $core_netlist $name
+        set other_model [dict get $core $name model]
+        set other_w [size_of $core $core_netlist $name w]
+        set other_l [size_of $core $core_netlist $name l]
+        set other_nf [size_of $core $core_netlist $name nf]
+        if {$other_model ne $model || $other_w != $w || $other_l != $l || $other_nf != $nf} {
+            fail "$name in $core_netlist is $other_model W=$other_w L=$other_l nf=$other_nf but $first is $model W=$w L=$l nf=$nf, and the layout draws them alike"
+        }
+    }
+    puts "$kind: [join $names {, }] $model W=$w L=$l nf=$nf"
+}
+
+# Take the core sizes from the core netlist
+puts "read $core_netlist"
+set core [read_devices $core_netlist]
+check_names $core $core_netlist {Mn1 Mn2 Mp1 Mp2 Mw1a Mw1b Mw2a Mw2b}
+read_transistors nmos {Mn1 Mn2} {sky130_fd_pr__nfet_01v8} 2
+read_transistors switch {Mp1 Mp2} {sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8} 2
+read_transistors well {Mw1a Mw1b Mw2a Mw2b} {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt} 1
+
+# Take the capacitor unit from the bank netlist
+# The floorplan draws one unit a side for segment A and four for segment B,
+# every unit at one size, so the netlist must hold the same.
+puts "read $bank_netlist"
+set bank [read_devices $bank_netlist]
+check_names $bank $bank_netlist {CA1 CA2 CB1a CB1b CB1c CB1d CB2a CB2b CB2c CB2d}
+set cap_model sky130_fd_pr__cap_mim_m3_1
+set cap_w [size_of $bank $bank_netlist CA1 w]
+set cap_l [size_of $bank $bank_netlist CA1 l]
+array set unit_count {A1 0 A2 0 B1 0 B2 0}
+dict for {name device} $bank {
+    check_single $bank $bank_netlist $name
+    if {[dict get $device model] ne $cap_model} {
+        fail "$name in $bank_netlist is [dict get $device model], but the bank is drawn of $cap_model"
+    }
+    set unit_w [size_of $bank $bank_netlist $name w]
+    set unit_l [size_of $bank $bank_netlist $name l]
+    if {$unit_w != $cap_w || $unit_l != $cap_l} {
+        fail "$name in $bank_netlist is W=$unit_w L=$unit_l but CA1 is W=$cap_w L=$cap_l, and the floorplan draws one unit size"
+    }
+    if {![regexp {^FLY(A1|A2|B1|B2) PLATE(A1|A2|B1|B2)$} [dict get $device nodes] -> top bottom] || $top ne $bottom} {
+        fail "$name in $bank_netlist joins '[dict get $device nodes]', not a flying node and its own plate"
+    }
+    incr unit_count($top)
+}
+foreach {node count} {A1 1 A2 1 B1 4 B2 4} {
+    if {$unit_count($node) != $count} {
+        fail "$bank_netlist has $unit_count($node) units on FLY$node, but the floorplan draws $count"
+    }
+}
+# The generator is called with wmax and lmax of 100 um below.
+if {$cap_w > 100 || $cap_l > 100} {
+    fail "the capacitor unit W=$cap_w L=$cap_l is larger than the 100 um that the floorplan allows"
+}
+puts "capacitor unit: $cap_model W=$cap_w L=$cap_l, 10 units"
 
 # Floorplan in um
 set band_pitch 12.5
@@ -19,32 +179,6 @@ set track_offset 1.6
 set cap_gap 3.0
 set fly_line_width 3.0
 set plate_bus_width 3.0
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist [file join $root build netlist mosdub_core.spice]
-set gds [file join $root build layout mosdub_pump.gds]
-
-# Check the sizes against the core netlist
-# A stale size here would still pass DRC and fail only in LVS.
-proc check_size {text device w l nf} {
-    if {![regexp -line "^X$device \[^\n\]* L=(\[0-9.\]+) W=(\[0-9.\]+) nf=(\[0-9\]+)" $text -> nl nw nn]} {
-        puts "size check: $device not found in the core netlist"
-        exit 1
-    }
-    if {$nl != $l || $nw != $w || $nn != $nf} {
-        puts "size check: $device is W=$nw L=$nl nf=$nn in the netlist, W=$w L=$l nf=$nf here"
-        exit 1
-    }
-}
-if {[file exists $netlist]} {
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    foreach device {Mn1 Mn2} {check_size $text $device $nmos_w $nmos_l $nmos_nf}
-    foreach device {Mp1 Mp2} {check_size $text $device $switch_w $switch_l $switch_nf}
-    foreach device {Mw1a Mw1b Mw2a Mw2b} {check_size $text $device $well_w $well_l 1}
-    puts "sizes match $netlist"
-}
 
 # Paint helpers
 # Coordinates are in um. Each half of a slice is drawn once, and its twin
@@ -144,22 +278,27 @@ box 0um 0um 0um 0um
 
 # Derived device geometry
 # These offsets follow the kit generator: contact strips, gate pads and guard rings.
+lassign [dict get $generator_offsets $nmos_model] contact pad_x pad_y ring_y
 set nmos_finger [expr {$nmos_w / $nmos_nf}]
-set nmos_strip [expr {0.33 + $nmos_l}]
-set nmos_pad_x [expr {0.165 + $nmos_l / 2.0}]
-set nmos_pad_y [expr {$nmos_finger / 2.0 + 0.275}]
+set nmos_strip [expr {$contact + $nmos_l}]
+set nmos_pad_x [expr {$pad_x + $nmos_l / 2.0}]
+set nmos_pad_y [expr {$nmos_finger / 2.0 + $pad_y}]
 set nmos_ring_x [expr {$nmos_strip + 0.57}]
-set nmos_ring_y [expr {$nmos_finger / 2.0 + 0.785}]
+set nmos_ring_y [expr {$nmos_finger / 2.0 + $ring_y}]
+lassign [dict get $generator_offsets $switch_model] contact pad_x pad_y ring_y
 set switch_finger [expr {$switch_w / $switch_nf}]
-set switch_strip [expr {0.29 + $switch_l}]
-set switch_pad_x [expr {0.145 + $switch_l / 2.0}]
-set switch_pad_y [expr {$switch_finger / 2.0 + 0.32}]
+set switch_strip [expr {$contact + $switch_l}]
+set switch_pad_x [expr {$pad_x + $switch_l / 2.0}]
+set switch_pad_y [expr {$switch_finger / 2.0 + $pad_y}]
 set switch_ring_x [expr {$switch_strip + 0.57}]
-set switch_ring_y [expr {$switch_finger / 2.0 + 0.83}]
-set well_strip [expr {0.145 + $well_l / 2.0}]
-set well_pad_y [expr {$well_w / 2.0 + 0.32}]
+set switch_ring_y [expr {$switch_finger / 2.0 + $ring_y}]
+# A single finger's contacts sit half a contact pitch from its centre,
+# which is the gate pad offset.
+lassign [dict get $generator_offsets $well_model] contact pad_x pad_y ring_y
+set well_strip [expr {$pad_x + $well_l / 2.0}]
+set well_pad_y [expr {$well_w / 2.0 + $pad_y}]
 set well_ring_x [expr {$well_strip + 0.57}]
-set well_ring_y [expr {$well_w / 2.0 + 0.83}]
+set well_ring_y [expr {$well_w / 2.0 + $ring_y}]
 
 # Columns of one slice half, outward from the centre line
 set nmos_u [expr {$nmos_ring_x + 0.3}]
@@ -202,10 +341,10 @@ foreach slice $slices centre $band_centres {
 
     # Place the NMOS, PMOS switch and n-well switches
     # The kit generator takes the width of one finger.
-    half_device sky130_fd_pr__nfet_01v8 $nmos_u 0 w $nmos_finger l $nmos_l nf $nmos_nf guard 1 viagl 100 viagr 100
-    half_device sky130_fd_pr__pfet_01v8_lvt $switch_u 0 w $switch_finger l $switch_l nf $switch_nf guard 1 viagl 100 viagr 100
-    half_device sky130_fd_pr__pfet_01v8 $well_u $well_v w $well_w l $well_l nf 1 guard 1 viagl 100 viagr 100
-    half_device sky130_fd_pr__pfet_01v8 $well_u [expr {-$well_v}] w $well_w l $well_l nf 1 guard 1 viagl 100 viagr 100
+    half_device $nmos_model $nmos_u 0 w $nmos_finger l $nmos_l nf $nmos_nf guard 1 viagl 100 viagr 100
+    half_device $switch_model $switch_u 0 w $switch_finger l $switch_l nf $switch_nf guard 1 viagl 100 viagr 100
+    half_device $well_model $well_u $well_v w $well_w l $well_l nf $well_nf guard 1 viagl 100 viagr 100
+    half_device $well_model $well_u [expr {-$well_v}] w $well_w l $well_l nf $well_nf guard 1 viagl 100 viagr 100
 
     # Join the switch n-well
     half nwell [expr {$switch_well}] [expr {-$well_half}] $well_edge $well_half
@@ -418,7 +557,7 @@ foreach row $rows centre $row_centres {
         puts "draw capacitor $net at x $x y $centre"
         box 0um 0um 0um 0um
         set name "capacitor$cap_serial"
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cap_w l $cap_l wmax 100 lmax 100
+        magic::gencell sky130::$cap_model $name w $cap_w l $cap_l wmax 100 lmax 100
         select cell $name
         if {$side < 0} {sideways}
         set bbox [box values]

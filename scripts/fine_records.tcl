@@ -94,7 +94,7 @@ foreach corner {tt ss_cold ff_hot} {
     set record [slurp [file join $root build model records bench_$corner.txt]]
     lappend runs [list model_$corner \
         [list model_fine --corner $corner --at vdd=[dict get $supplies $corner]] \
-        [figures $record "model $corner"]]
+        [figures $record "model_agreement $corner"]]
 }
 foreach {vdd tag} {1.1 1v1 1.3 1v3 1.4 1v4} {
     set record [slurp [file join $root build datasheet input_sweep_tt_$tag.out]]

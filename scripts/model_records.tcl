@@ -42,7 +42,7 @@ foreach corner $corners {
     set log [file join $folder bench_$corner.txt]
     if {$reuse && [file exists $log]} continue
     say "block runs at $corner"
-    lappend jobs $corner [open "|signoff sim [file join $root signoff mosdub.toml] model --corner $corner --at vdd=[dict get $supplies $corner] --out $out 2>@1" r]
+    lappend jobs $corner [open "|signoff sim [file join $root sweeps model.toml] model_agreement --corner $corner --at vdd=[dict get $supplies $corner] --out $out 2>@1" r]
 }
 foreach {corner channel} $jobs {
     set text [read $channel]
@@ -58,7 +58,7 @@ foreach corner $corners {
     set log [open [file join $folder bench_$corner.txt] r]
     set text [read $log]
     close $log
-    if {![regexp -line "^model $corner\[^:\]*: (.*)\$" $text -> line]} {
+    if {![regexp -line "^model_agreement $corner\[^:\]*: (.*)\$" $text -> line]} {
         error "model_records: the model bench printed no figures at $corner"
     }
     foreach pair [split $line ,] {
@@ -70,7 +70,7 @@ foreach corner $corners {
 # Read each corner's parameters
 set parameters [dict create]
 foreach corner $corners {
-    set path [lindex [glob -nocomplain [file join $folder $corner spec model ${corner}* model_parameters.txt]] 0]
+    set path [lindex [glob -nocomplain [file join $folder $corner spec model_agreement ${corner}* model_parameters.txt]] 0]
     if {$path eq "" || ![file readable $path]} {
         error "model_records: no parameters for $corner in [file join $folder $corner]"
     }

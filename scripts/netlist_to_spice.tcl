@@ -5,21 +5,9 @@
 # the kit's own .subckt line. The module ports come in the order given by
 # -ports, then VPWR and VGND.
 
-package require json
-
-proc fail {message} {
-    puts stderr "netlist_to_spice: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] yosys_json.tcl]
+set yosys::tool netlist_to_spice
+namespace import yosys::fail yosys::read_file
 
 # Read the pin order of every kit cell
 proc kit_pins {path} {
@@ -32,64 +20,21 @@ proc kit_pins {path} {
     return $pins
 }
 
-# Name every bit of the module
-# A port's name wins, then a public net name, then the bit number.
-# Constants go to the rails.
-proc bit_names {module} {
-    set names [dict create 0 VGND 1 VPWR]
-    dict for {name net} [dict get $module netnames] {
-        set bits [dict get $net bits]
-        set index 0
-        foreach bit $bits {
-            if {[dict get $net hide_name]} {
-                set legal n$bit
-            } elseif {[llength $bits] > 1} {
-                set legal [regsub -all {[^A-Za-z0-9_]} $name _]_$index
-            } else {
-                set legal [regsub -all {[^A-Za-z0-9_]} $name _]
-            }
-            if {![dict exists $names $bit] || ![dict get $net hide_name]} {
-                dict set names $bit $legal
-            }
-            incr index
-        }
-    }
-    dict for {name port} [dict get $module ports] {
-        dict set names [lindex [dict get $port bits] 0] $name
-    }
-    return $names
-}
-
 # Read the options
 set options [dict create -json build/ctrl/mosdub_ctrl.json -output build/ctrl/mosdub_ctrl.spice \
     -top mosdub_ctrl -ports "" \
     -library $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        fail "unknown option $key (options: [dict keys $options])"
-    }
-    dict set options $key $value
-}
+set options [yosys::options $options $argv]
 dict with options {}
 
 # Read the design and the kit
-puts "netlist_to_spice: reading ${-json}"
-set design [json::json2dict [read_file ${-json}]]
-if {![dict exists $design modules ${-top}]} {
-    fail "no module ${-top} in ${-json}"
-}
-set module [dict get $design modules ${-top}]
+set module [yosys::read_module ${-json} ${-top}]
 set pins [kit_pins ${-library}]
-set names [bit_names $module]
+set names [yosys::bit_names $module VGND VPWR]
 
 # Check the port order
+yosys::check_ports $module ${-ports}
 set module_ports [dict keys [dict get $module ports]]
-if {${-ports} eq ""} {
-    fail "give the port order with -ports"
-}
-if {[lsort ${-ports}] ne [lsort $module_ports]} {
-    fail "port list {${-ports}} does not match module ports {$module_ports}"
-}
 set port_bits [lmap port $module_ports {dict get $module ports $port bits}]
 if {[llength [lsort -unique $port_bits]] != [llength $port_bits] || [lsearch -regexp $port_bits {^[01]$}] >= 0} {
     fail "two ports share a net or a port is a constant, which one subcircuit line cannot express"

@@ -44,6 +44,47 @@ test trim-sources {a code sets its bits in two's complement} -body {
         [regexp -all {rtrim\d trim\d 0} [bench::trim_sources 3]]
 } -result {5 2 3}
 
+# Latched state of the flying nodes
+test latched-charged {a charged start puts node 1 at VIN and node 2 at the output} -body {
+    bench::latched_state 1.2 1.80
+} -result {.ic v(xdut.xpump.flya1) = 1.2 v(xdut.xpump.flya2) = 1.80 v(xdut.xpump.flyb1) = 1.2 v(xdut.xpump.flyb2) = 1.80}
+
+test latched-discharged {a start below VIN gives no latched state} -body {
+    bench::latched_state 1.1 0
+} -result {}
+
+# Mismatch of a run
+test mismatch-sample {a sample's header draws mismatch} -body {
+    set env(SIGNOFF_HEADER) [file join $cases header_sample.spice]
+    bench::mismatch
+} -result 1
+
+test mismatch-nominal {a nominal header draws none} -body {
+    set env(SIGNOFF_HEADER) [file join $cases header_nominal.spice]
+    bench::mismatch
+} -result 0
+
+# Event timing of ctrl
+test events-no-timing {a condition with no event timing fails} -setup {
+    set env(SIGNOFF_PROCESS) nokit
+    set env(SIGNOFF_TEMP) 27
+    set env(SIGNOFF_DIR) [makeDirectory events]
+} -body {
+    bench::events_top 1.2 27
+} -returnCodes error -match glob -result {*no event timing for ctrl at nokit 1.20 27*}
+
+test events-top {the copy of the top level names the event model with its timing} -setup {
+    set env(SIGNOFF_PROCESS) tt
+    set env(SIGNOFF_TEMP) 27
+    set env(SIGNOFF_DIR) [makeDirectory events]
+} -body {
+    set channel [open [bench::events_top 1.2 27.0] r]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^xctrl .* mosdub_ctrl_events vdd=1.2 .*rise_delay_PHASE_A=[0-9.]+n} $text] \
+        [regexp -line { mosdub_ctrl$} $text]
+} -result {1 0}
+
 # Report
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -244,9 +244,20 @@ test trim-missing-code {a missing code fails} -body {
     measure::trim_figures $table 1.800
 } -returnCodes error -result {measure: 31 trim codes, expected 32}
 
-test trim-falling {a threshold that falls with the code fails} -body {
-    measure::trim_figures [thresholds 1.800 -0.00793] 1.800
-} -returnCodes error -match glob -result {*threshold falls*}
+test trim-falling {a threshold that falls with the code gives a negative smallest step} -body {
+    set figures [measure::trim_figures [thresholds 1.800 -0.00793] 1.800]
+    list [format %.5f [dict get $figures step_max]] [format %.5f [dict get $figures step_min]]
+} -result {-0.00793 -0.00793}
+
+test trim-swapped-taps {two swapped taps give a double step and a falling one} -body {
+    set table [thresholds 1.800 0.00793]
+    set low [dict get $table -2]
+    dict set table -2 [dict get $table -1]
+    dict set table -1 $low
+    set figures [measure::trim_figures $table 1.800]
+    list [format %.5f [dict get $figures step_max]] [format %.5f [dict get $figures step_min]] \
+        [format %.5f [dict get $figures span_min]]
+} -result {0.01586 -0.00793 0.12292}
 
 # Pump decisions
 # A regulator with trip level 1.8 V, a lift of 10 mV a packet and a droop of

@@ -74,6 +74,29 @@ test beyond-low-edge {an output just below the span warns} -body {
     trim::code 1.6776
 } -result 15 -errorOutput "trim: warning, output 1.6776 V lies 0.03 mV below the span, code clamped to 15\n"
 
+# Reject a part that no code brings within the trimmed window
+# Code 15 lifts the output by 118.42 mV and code -16 lowers it by
+# 126.32 mV, so the window of 40 mV ends at 1.64158 V and 1.96632 V.
+test window-low-edge {an output whose clamped code just meets the window warns} -body {
+    trim::code 1.6420
+} -result 15 -errorOutput "trim: warning, output 1.6420 V lies 35.63 mV below the span, code clamped to 15\n"
+
+test window-low-beyond {an output that code 15 leaves below the window fails} -body {
+    trim::code 1.6415
+} -returnCodes error -result {trim: output 1.6415 V lies 36.13 mV below the span, and code 15 leaves it at 1.7599 V, beyond the 40 mV trimmed window}
+
+test window-high-edge {an output whose clamped code just meets the window warns} -body {
+    trim::code 1.9663
+} -result -16 -errorOutput "trim: warning, output 1.9663 V lies 36.04 mV above the span, code clamped to -16\n"
+
+test window-high-beyond {an output that code -16 leaves above the window fails} -body {
+    trim::code 1.9664
+} -returnCodes error -result {trim: output 1.9664 V lies 36.14 mV above the span, and code -16 leaves it at 1.8401 V, beyond the 40 mV trimmed window}
+
+test window-dead-part {a dead part at 1.2 V fails} -body {
+    trim::code 1.2
+} -returnCodes error -result {trim: output 1.2 V lies 477.63 mV below the span, and code 15 leaves it at 1.3184 V, beyond the 40 mV trimmed window}
+
 # Reject garbled or missing input
 foreach {name value message} {
     word abc {trim: output 'abc' is not a number}
@@ -116,6 +139,14 @@ test command-beyond {the command clamps beyond the span and warns} -body {
 } -result [list \
     {0 15 {trim: warning, output 1.6500 V lies 27.63 mV below the span, code clamped to 15}} \
     {0 -16 {trim: warning, output 1.9500 V lies 19.74 mV above the span, code clamped to -16}}]
+
+test command-dead-part {the command fails on a dead part and prints no code} -body {
+    command 1.2
+} -result {1 {} {trim: output 1.2 V lies 477.63 mV below the span, and code 15 leaves it at 1.3184 V, beyond the 40 mV trimmed window}}
+
+test command-beyond-window {the command fails on both sides beyond the window} -body {
+    list [lindex [command 1.6415] 0] [lindex [command 1.9664] 0]
+} -result {1 1}
 
 test command-missing {the command fails with no output given} -body {
     command

@@ -571,13 +571,16 @@ proc measure::trim_figures {thresholds centre} {
             error "measure: no threshold for code $code"
         }
     }
-    set step_max 0.0
+    # Find the largest and smallest steps
+    # A threshold that falls with the code gives a step at or below zero,
+    # which stands as the smallest step rather than stopping the figures. A
+    # tap out of order gives one, and its neighbours double, so trim_step
+    # fails. No falling step can pass both rows, since a span of 120 mV on
+    # each side needs the other 30 steps to average at least 8 mV.
+    set step_max -Inf
     set step_min Inf
     for {set code -16} {$code < 15} {incr code} {
         set step [expr {[dict get $thresholds [expr {$code + 1}]] - [dict get $thresholds $code]}]
-        if {$step <= 0.0} {
-            error "measure: threshold falls from code $code to [expr {$code + 1}]"
-        }
         if {$step > $step_max} {set step_max $step}
         if {$step < $step_min} {set step_min $step}
     }
@@ -617,4 +620,47 @@ proc measure::read_thresholds {path} {
 # Print a figure as the sign-off tool reads it
 proc measure::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
+}
+
+# Packets fired by a settled output with no load
+# The output has settled once the pump holds after the enable sequence, so
+# every burst after that fires from the trip level. The result is the first
+# phase flip of each such burst. Flips less than 1.5 decision periods apart
+# belong to one burst. The decision of the record's last packet may lie
+# past its end, so the bursts come from the flips alone.
+proc measure::settled_packets {decisions flips settle period} {
+    set regulating [regulating_decisions $decisions $settle]
+    set hold [lindex $regulating 0 0]
+    set result {}
+    set previous ""
+    foreach flip [lsort -real $flips] {
+        if {$flip <= $hold} continue
+        if {$previous eq "" || $flip - $previous >= 1.5 * $period} {
+            lappend result $flip
+        }
+        set previous $flip
+    }
+    return $result
+}
+
+# Window of whole no-load packet intervals
+# It runs from the first settled packet to the last, and must hold at least
+# minimum intervals, or the record is too short to give a figure.
+proc measure::interval_window {packets minimum} {
+    set count [expr {max([llength $packets] - 1, 0)}]
+    if {$count < $minimum} {
+        error [format "measure: %d whole packet intervals after the output settled, at least %d are needed, so the run is too short" \
+            $count $minimum]
+    }
+    return [list [lindex $packets 0] [lindex $packets end] $count]
+}
+
+# Mean of a record over each packet interval
+proc measure::interval_means {times values packets} {
+    if {[llength $packets] < 2} {
+        error "measure: [llength $packets] packets, at least 2 are needed for an interval"
+    }
+    return [lmap start [lrange $packets 0 end-1] stop [lrange $packets 1 end] {
+        window_mean $times $values $start $stop
+    }]
 }

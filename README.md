@@ -4,7 +4,7 @@ mosdub is a regulated 1.8 V charge-pump doubler, a hard IP block on SKY130. It r
 
 The NMOS pair of each core slice sits in a deep n-well with its n-well and p-well at VIN, so it sees no body effect at 1.1 V. The n-wells of the PMOS output switches follow the higher of the flying node and VOUT.
 
-This is release v0.3. The whole regulator runs at transistor level with the pump drawn in Magic and extracted, and every binding row is judged in CI at every corner, with the regulation rows trimmed and over eight mismatch samples. A real-number SystemVerilog model takes its parameters from block runs at each corner and agrees with the transistors, the control logic is checked in a loop closed by that model and goes through the kit's stock OpenROAD flow, and a Tcl script maps one measurement to a trim code. The datasheet is doc/datasheet.rst.
+This is release v0.4. The whole regulator runs at transistor level with the pump drawn in Magic and extracted, and every binding row is judged in CI at every corner, with the regulation rows trimmed and over eight mismatch samples. The divider trims one unit of its string a code, so the trim rows hold over mismatch too. A real-number SystemVerilog model takes its parameters from block runs at each corner and agrees with the transistors, the control logic is checked in a loop closed by that model and goes through the kit's stock OpenROAD flow, and a Tcl script maps one measurement to a trim code. The datasheet is doc/datasheet.rst.
 
 ```
  VIN ──┬──────────────────────────────┬────────────────────────────┐
@@ -56,7 +56,9 @@ The control logic is 247 transistors of sky130_fd_sc_hd cells (4 dfrtp, 3 dfxtp 
 
 ## Trim
 
-Trim each part once at 1.2 V, 27 C, 150 uA and RANGE high. Measure the mean output with TRIM at 0, and run `tclsh tools/trim.tcl VOLTS`, which prints the code to program. It computes round((1.800 V - output) / 7.895 mV), clamps it to -16 to 15 with a warning beyond the span, and fails on an input that is not one plain number between 1.1 V and 2.8 V. The regulation and startup benches trim each corner and each mismatch sample with the same script.
+mosdub_divider is a string of 243 units of res_high_po_1p41, each 1.41 um by 150 um (about 8.5 Mohm, 0.21 uA at 1.8 V). From VOUT down it holds 135 fixed units, a 207 um adjust resistor, the 31 units of the trim string and 76 lower units to ground. A five-level tree of 4 um NMOS switches picks one of the 32 taps of the trim string, so every code moves the tap by exactly one unit, through five switches on every path. The units' bodies sit on VOUT or on ground in proportion to the voltage along the string, and a MIM bank that follows the code couples the tap to VOUT, so the tap follows a packet within a decision.
+
+Trim each part once at 1.2 V, 27 C, 150 uA and RANGE high. Measure the mean output with TRIM at 0, and run `tclsh tools/trim.tcl VOLTS`, which prints the code to program. It computes round((1.800 V - output) / 7.895 mV) and clamps it to -16 to 15, with a warning beyond the span. It fails, with a message and a non-zero exit, on an output that the clamped code would leave more than 40 mV from 1.800 V, and on an input that is not one plain number between 1.1 V and 2.8 V. The regulation and startup benches trim each corner and each mismatch sample with the same script.
 
 ## Model
 
@@ -115,13 +117,17 @@ make typical     # build everything and run the regulator at typical, printing i
 make test        # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` takes about 40 minutes on 8 cores. The runs that CI leaves out are make targets, and their recorded results are in doc/.
+`make test` runs for tens of minutes on 8 cores, and the section on CPU time gives the closing run's time. `make typical` prints a line as each case starts and ends. The runs that CI leaves out are make targets, and their recorded results are in doc/.
 
 | Target | What it runs | Results |
 |---|---|---|
-| `make regulation` | The regulation bench at tt and 1.2 V | printed |
-| `make convergence` | The function and startup benches at every corner, with the step control and with it halved | doc/convergence.rst |
-| `make noload-check` | The short no-load mean against a full-length no-load run, at tt in both ranges | doc/convergence.rst |
+| `make regulation` | The regulation bench at tt, at 1.1 V, 1.2 V and 1.4 V | printed |
+| `make convergence` | The function, startup, regulation and quiescent benches at their extreme corners and supplies, with the step control and with it halved | doc/convergence.rst |
+| `make noload-check` | The short no-load means against full-length no-load runs, in both ranges, at every corner, at 1.1 V and 1.4 V | doc/convergence.rst |
+| `make noload-current` | The quiescent bench at every corner and at 0 C, 27 C and 70 C | doc/datasheet.rst |
+| `make profile` | One whole-regulator case with ngspice's counters, the step window's cost, and each block's device evaluation | doc/convergence.rst |
+| `make ctrl-timing` | Transistor runs of ctrl that give its event cells their delays (benches/ctrl_timing.tcl) | committed |
+| `make ctrl-events-check` | The regulation bench with ctrl as event cells against ctrl on transistors | doc/convergence.rst |
 | `make crossings` | Each block's shortest bench at the crossing corners | doc/crossings.rst |
 | `make modelcheck` | Every leaf in plain ngspice, without signoff's ng_nomodcheck, at five corners | printed |
 | `make doc/mosdub_pump.png` | The picture of the layout | doc/mosdub_pump.png |
@@ -159,9 +165,10 @@ The planted faults are patches under tests/faults/ that signoff applies to a cop
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| layout_short_flying_lines | The segment B flying-node lines end one capacitor row short | LVS of mosdub_pump |
-| divider_long_trim_bit | Trim bit 4 has one unit resistor too many | trim_step |
-| pump_narrow_capacitors | The capacitor units are drawn at half their width, which halves the flying capacitance that the model takes from the extracted pump | model_headroom (own) |
+| layout_short_flying_lines | A layout fault. The segment B flying-node lines end one capacitor row short | LVS of mosdub_pump (signoff/mosdub_pump.toml) |
+| layout_narrow_capacitors | A layout fault. The capacitor units are drawn at half their width | LVS of mosdub_pump (signoff/mosdub_pump.toml) |
+| divider_tap_out_of_order | Two leaf switches of the tap-select tree are wired to each other's taps, so two codes trade thresholds | trim_step |
+| pump_capacitor_slip | The units of the flying capacitor bank are entered at half their area in the schematic. The drawn pump follows, and so does the model that takes its parameters from it | model_headroom (own) |
 | ctrl_late_phase_b | PHASE_B is loaded from PHASE_A, one TICKD late | logic_bench |
 
 ## Layout
@@ -176,7 +183,7 @@ Magic counts the metal4 over each capacitor unit against its metal3 plate as 0.6
 
 | Path | Content |
 |---|---|
-| xschem/ | Leaf schematics, one block a file. mosdub_core, mosdub_comparator and mosdub_precharge are typed out by the Tcl script beside each (`tclsh xschem/NAME.tcl`), so edit the script. The other leaf schematics are their own source |
+| xschem/ | Leaf schematics, one block a file. mosdub_core, mosdub_comparator, mosdub_precharge and mosdub_divider are typed out by the Tcl script beside each (`tclsh xschem/NAME.tcl`), so edit the script. The other leaf schematics are their own source |
 | spice/ | mosdub_pump.spice and mosdub.spice, above the leaves |
 | xschem/mosdub.sym | Symbol of the whole IP |
 | layout/ | The Magic Tcl scripts that draw and extract mosdub_pump |
@@ -192,14 +199,19 @@ Magic counts the metal4 over each capacitor unit against its metal3 plate as 0.6
 | tests/ | Tests of the measurements, the bench library, the block runs, the model, the trim script, the symbol, the one-file netlist, the sizing tool and the control logic, and the planted faults |
 | sweeps/ | The configurations of the runs outside CI |
 | doc/ | Datasheet, model, design review, convergence study, crossings, curves, and a note for each design failure met |
+| doc/records/ci.md | The tables of the closing clean-clone CI run, generated by scripts/ci_record.tcl |
 
-Everything under build/ is generated by `make` and never edited. The step window (build/step_window.spice) is written by scripts/step_window.tcl and the logic's netlist (build/ctrl/mosdub_ctrl.spice) by scripts/netlist_to_spice.tcl from Yosys's JSON.
+Everything under build/ is generated by `make` and never edited. The step window (build/step_window.spice) is written by scripts/step_window.tcl, the logic's netlist (build/ctrl/mosdub_ctrl.spice) by scripts/netlist_to_spice.tcl from Yosys's JSON, and its event cells (build/ctrl/mosdub_ctrl_events.spice) by scripts/netlist_to_events.tcl from the same JSON. benches/ctrl_timing.tcl, the event cells' delays, is generated by `make ctrl-timing` and committed.
 
 ## Simulation
 
-The whole regulator is simulated with method=gear, klu and trtol 1. A StrongARM regenerates with a time constant of 45 ps to 150 ps, and longer Gear steps damp it, so each whole-regulator deck holds a source whose corners sit 125 ps apart over the regeneration after every CLK edge, from 0.5 ns to 5 ns (1.5 ns to 8 ns for the slow process). ngspice restarts with a short step after each corner, so the step stays short there and nowhere else. trtol 1 keeps the kit flip-flops from flipping inside one long step. `make convergence` halves both and shows every figure converged (doc/convergence.rst).
+The whole regulator is simulated with method=gear, klu and trtol 1. A StrongARM regenerates with a time constant of 45 ps to 150 ps, and longer Gear steps damp it, so each whole-regulator deck holds a source whose corners sit 250 ps apart over the regeneration after every CLK edge, from 0.5 ns to 5 ns (1.5 ns to 8 ns for the slow process). The fast process regenerates quickest and keeps corners 125 ps apart. ngspice restarts with a short step after each corner, so the step stays short there and nowhere else. trtol 1 keeps the kit flip-flops from flipping inside one long step. `make convergence` halves both and compares every figure (doc/convergence.rst).
 
-Every case starts near its steady state. A full-load case runs 4 us (high range) or 7.5 us (low range) from 1.80 V, and its figures are taken over whole packet intervals after the first skipped decision. Its efficiency counts the energy left on the output capacitor between the ends of that window. A no-load packet interval is some 30 us, longer than any affordable case, so a no-load case runs 3.5 us with a 20 uA bench pull that brings a packet every few microseconds. The trip level lies between the highest output at which the comparator pumped and the lowest at which it held, and the lift of one packet is its change over two decisions less the droop. With no load the output rises by one lift at the first decision below the trip level and droops back linearly, so its mean is the trip level plus half a lift. Because the tap lags a packet by about a decision, the trip level may spread by up to 0.6 mV, and the mean takes the middle. Packets on decisions in a row share their lift. `make noload-check` compares that mean with a 60 us run with no load at tt. The low range agrees within 0.2 mV, and the high range reads 3.8 mV high, because after 39 us of idling a packet lifted the output by 10.2 mV against 18.4 mV for the first packet of a short case (doc/convergence.rst). The quiescent bench builds its no-load currents the same way, as the idle currents plus the packet rate with no load times each current's charge a packet.
+Every charged case starts near its steady state, with each flying node in the latched state of phase 0, its first node at VIN and its second at the output, as the held segment sits in a real part. A full-load case runs 4 us (high range) or 7.5 us (low range) from 1.80 V, and its figures are taken over whole packet intervals after the first skipped decision. At 1.4 V the high-range full-load case runs 14 us, so that the ripple comes from at least 20 packet intervals. An efficiency counts the energy left on the output capacitor between the ends of that window.
+
+A no-load packet interval in the high range is some 30 us, longer than the regulation rows can afford, so a no-load case of the function and regulation benches runs 3.5 us with a 20 uA bench pull that brings a packet within a few microseconds. Its mean is the trip level plus half the lift of one packet, and `make noload-check` compares it with full-length runs with no load. The quiescent bench runs with no load and no pull, in the low range, for three whole packet intervals after the output settles, and averages the cell current over them.
+
+The regulation bench runs ctrl as XSPICE event cells outside 1.2 V, with each output's delays and edges taken from transistor runs of the synthesised netlist at the same process, supply and temperature (`make ctrl-timing`). The efficiency rows at 1.2 V, the function, startup and quiescent benches and the model's transistor case keep ctrl on the kit's transistors. `make ctrl-events-check` compares the two (doc/convergence.rst).
 
 ## CPU time
 
