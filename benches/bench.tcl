@@ -1,6 +1,7 @@
 # mosdub command bench library
 
 source [file join [file dirname [info script]] .. tools measure.tcl]
+source [file join [file dirname [info script]] flip_counter.tcl]
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -438,6 +439,43 @@ proc bench::run_cases {prefix options {pairs {}} {names {}} {changes {}}} {
         dict set results $name $figures
     }
     return $results
+}
+
+# Mean of a full-length no-load run
+# The run starts margin above the trip level of the short case, with no
+# load and no pull and every segment latched, and an event-cell counter on
+# PHASE_A stops it at the packet that completes minimum whole intervals
+# after the output settles. Where the first packet fires before the first
+# settled hold, the run is made again to one packet more. Returns the mean
+# output and input current over those intervals, their count, and the
+# packet times.
+proc bench::noload_full {name options trip minimum longest margin} {
+    variable enable_settle
+    variable decision_period
+    set vdd [dict get $options vin]
+    set saves [concat [dict get $options saves] {flips v(flips)}]
+    foreach extra {0 1} {
+        set run [expr {$extra ? "${name}_longer" : $name}]
+        set table [run $run [dict merge $options [dict create load 0 pull 0 \
+            vstart [format %.5f [expr {$trip + $margin}]] stop $longest saves $saves \
+            extra [flip_counter xdut.phase_a $vdd] stop_when [flip_stop [expr {$minimum + 1 + $extra}]]]]]
+        set times [measure::column $table time]
+        set vout [measure::column $table vout]
+        set level [expr {0.5 * [lindex [measure::column $table vin] end]}]
+        set phase_flips [measure::crossings $times [measure::column $table phase_a] $level both]
+        set strobes [measure::crossings $times [measure::column $table tick] $level rise]
+        set decisions [measure::decisions $times $vout $strobes $phase_flips]
+        set packets [measure::settled_packets $decisions $phase_flips $enable_settle $decision_period]
+        if {[llength $packets] > $minimum} break
+        say "the first packet came before the first settled hold, so the run goes on to one packet more"
+    }
+    lassign [measure::interval_window $packets $minimum] from to count
+    say [format "%s: %d whole intervals from %.2f us to %.2f us, each %s us long" $name $count \
+        [expr {1e6 * $from}] [expr {1e6 * $to}] \
+        [join [lmap a [lrange $packets 0 end-1] b [lrange $packets 1 end] {format %.2f [expr {1e6 * ($b - $a)}]}] ", "]]
+    return [dict create mean [measure::window_mean $times $vout $from $to] \
+        input [measure::window_mean $times [measure::column $table iin] $from $to] \
+        count $count from $from to $to]
 }
 
 # Trim a part

@@ -96,9 +96,10 @@ set headroom [model::run $low_parameters headroom [dict create vin 1.1 vref 1.0 
 # Run the transistor case
 # The same case on transistors, untrimmed, at the corner's supply. Only
 # model_agreement reads it, at tt, so other corners leave it out unless the
-# bench runs with -agreement (the records outside CI).
+# bench runs with -agreement (the records outside CI). With -headroom the
+# bench gives the model's figures alone, for model_headroom.
 set efficiency [dict get $model efficiency_pct]
-if {[bench::setting CORNER] eq "tt" || "-agreement" in $argv} {
+if {"-headroom" ni $argv && ([bench::setting CORNER] eq "tt" || "-agreement" in $argv)} {
     set options [dict merge [bench::step_options] [dict create vin $vdd range 1 load 150e-6 pull 0 \
         vstart $output_level stop 4u code 0 saves [bench::case_saves]]]
     set figures [bench::case_figures [bench::run model_transistor $options] 150e-6]

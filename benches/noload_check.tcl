@@ -1,14 +1,13 @@
 # mosdub no-load mean against a full-length run
 
 source [file join [file dirname [info script]] bench.tcl]
-source [file join [file dirname [info script]] flip_counter.tcl]
 
 set vdd [bench::setting VDD]
 set range [expr {"-low" in $argv ? 0 : 1}]
 set options [dict merge [bench::step_options] [dict create vin $vdd code 0 range $range saves [bench::case_saves]]]
 
 # Whole intervals of the full-length run
-# A high-range packet lasts 25 us to 40 us with no load, so that range
+# A high-range packet lasts 8 us to 70 us with no load, so that range
 # takes one whole interval and the low range three.
 set minimum [expr {$range ? 1 : 3}]
 
@@ -19,8 +18,10 @@ set longest [expr {$range ? "150u" : "60u"}]
 
 # Start of the full-length run above the trip level
 # The output falls through the enable sequence and a little further, so the
-# first packet fires from the trip level.
-set start_margin 0.4e-3
+# first packet fires from the trip level after the first settled holds. At
+# ff_hot in the high range the output droops 0.9 mV a microsecond, and from
+# 0.4 mV above the trip level the first settled decision already pumped.
+set start_margin 1.0e-3
 
 # Run the full-load case as the benches do
 set load [expr {$range ? 150e-6 : 20e-6}]
@@ -33,29 +34,14 @@ set short [bench::case_figures [bench::run check_short [dict merge $options [dic
 bench::say [format "short case: trip %.5f V, lift %.3f mV, mean %.5f V" \
     [dict get $short trip] [expr {1e3 * [dict get $short lift]}] [dict get $short mean]]
 
-set flips [expr {$minimum + 1}]
-
 # Run with no load from just above the trip level
-set start [format %.5f [expr {[dict get $short trip] + $start_margin}]]
-set saves [concat [bench::case_saves] {flips v(flips)}]
-set table [bench::run check_long [dict merge $options [dict create vstart $start stop $longest saves $saves \
-    extra [flip_counter xdut.phase_a $vdd] stop_when [flip_stop $flips]]]]
+set full [bench::noload_full check_long $options [dict get $short trip] $minimum $longest $start_margin]
 bench::same_mismatch $bench::witnesses
-
-# Average over the whole intervals after the output settles
-set times [measure::column $table time]
-set vout [measure::column $table vout]
-set level [expr {0.5 * [lindex [measure::column $table vin] end]}]
-set phase_flips [measure::crossings $times [measure::column $table phase_a] $level both]
-set strobes [measure::crossings $times [measure::column $table tick] $level rise]
-set decisions [measure::decisions $times $vout $strobes $phase_flips]
-set packets [measure::settled_packets $decisions $phase_flips $bench::enable_settle $bench::decision_period]
-lassign [measure::interval_window $packets $minimum] from to count
-set long [measure::window_mean $times $vout $from $to]
-set input [measure::window_mean $times [measure::column $table iin] $from $to]
-bench::say [format "long run: %d whole intervals from %.2f us to %.2f us, each %s us long" $count \
-    [expr {1e6 * $from}] [expr {1e6 * $to}] \
-    [join [lmap a [lrange $packets 0 end-1] b [lrange $packets 1 end] {format %.2f [expr {1e6 * ($b - $a)}]}] ", "]]
+set long [dict get $full mean]
+set input [dict get $full input]
+set count [dict get $full count]
+set from [dict get $full from]
+set to [dict get $full to]
 
 # Print the figures
 measure::figure short_mean_v [dict get $short mean] %.5f

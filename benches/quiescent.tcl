@@ -256,21 +256,28 @@ set level [quiescent::find_level $options]
 
 # Run with no load from just above the trip level
 # The run stops at the flip that completes the intervals that the figure
-# needs.
+# needs. Where the output droops fast (ff_hot at 70 C) the first packet can
+# fire before the first settled hold, and the figure drops it. The run is
+# then made again to one packet more.
 set saves [concat {vout v(vout) vin v(vin) phase_a v(phase_a) tick v(tick)} $quiescent::current_saves {
     flyb1 v(xpump.flyb1) flyb2 v(xpump.flyb2) plateb1 v(plateb1) plateb2 v(plateb2)}]
-set table [quiescent::run quiescent_noload [dict merge $options [dict create pull 0 \
-    vstart [format %.5f [expr {$level + $quiescent::start_margin}]] \
-    stop [format %.0fu [expr {1e6 * $quiescent::longest}]] saves $saves \
-    flips [expr {$quiescent::minimum_intervals + 1}]]]]
+set vstart [format %.5f [expr {$level + $quiescent::start_margin}]]
+foreach extra {0 1} {
+    set name [expr {$extra ? "quiescent_noload_longer" : "quiescent_noload"}]
+    set table [quiescent::run $name [dict merge $options [dict create pull 0 vstart $vstart \
+        stop [format %.0fu [expr {1e6 * $quiescent::longest}]] saves $saves \
+        flips [expr {$quiescent::minimum_intervals + 1 + $extra}]]]]
 
-# Check that both runs drew the same mismatch
+    # Find the whole intervals after the output settles
+    set times [measure::column $table time]
+    lassign [quiescent::decisions $table] decisions flips
+    set packets [measure::settled_packets $decisions $flips $bench::enable_settle $bench::decision_period]
+    if {[llength $packets] > $quiescent::minimum_intervals} break
+    bench::say "the first packet came before the first settled hold, so the run goes on to one packet more"
+}
+
+# Check that every run drew the same mismatch
 bench::same_mismatch $bench::witnesses
-
-# Find the whole intervals after the output settles
-set times [measure::column $table time]
-lassign [quiescent::decisions $table] decisions flips
-set packets [measure::settled_packets $decisions $flips $bench::enable_settle $bench::decision_period]
 lassign [measure::interval_window $packets $quiescent::minimum_intervals] from to count
 bench::say [format "%d whole packet intervals from %.3f us to %.3f us, each %s us long" $count \
     [expr {1e6 * $from}] [expr {1e6 * $to}] \

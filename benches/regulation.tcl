@@ -35,6 +35,22 @@ bench::say "ctrl on $ctrl, trim on $trim_ctrl, cases $names"
 set options [dict merge [bench::step_options] [dict create vin $vdd code $code saves [bench::case_saves] ctrl $ctrl]]
 set results [bench::run_cases regulation $options {} $names $changes]
 
+# Replace a short no-load mean that disagrees with its full run
+# make noload-check found the high range's short no-load mean at ss_cold and
+# 1.4 V 1.12 mV under a full-length run, beyond the 0.5 mV of a mean in the
+# convergence study, so there that case's mean comes from a full-length run
+# from its trip level (doc/convergence.rst). It lasts one whole interval of
+# about 67 us.
+if {[bench::setting PROCESS] eq "ss" && abs($vdd - 1.4) < 1e-6 && "high_noload" in $names} {
+    set short [dict get $results high_noload mean]
+    set full [bench::noload_full regulation_high_noload_full [dict merge $options [dict create range 1]] \
+        [dict get $results high_noload trip] 1 150u 1.0e-3]
+    dict set results high_noload mean [dict get $full mean]
+    bench::say [format "high_noload mean %.5f V from the full-length run, against %.5f V from the short case" \
+        [dict get $full mean] $short]
+    measure::figure mean_high_noload_short_v $short %.5f
+}
+
 # Check that the trim and the cases drew the same mismatch
 set witness [bench::same_mismatch $bench::witnesses]
 

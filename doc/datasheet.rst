@@ -28,8 +28,9 @@ ABOVE. The output therefore sits in a small sawtooth just above the trip
 level, and a packet comes only when the load has drawn the output below it.
 You can read the operation in detail in the README.
 
-The divider is a string of 243 equal units of res_high_po_1p41, about
-8.5 Mohm, which draws 0.21 uA from VOUT in every mode. Each trim code moves
+The divider is a string of 242 equal units of res_high_po_1p41 and one
+adjust resistor, about 8.5 Mohm, which draws 0.21 uA from VOUT in every
+mode. Each trim code moves
 its tap by one unit, through five switches on every path, so a step's
 spread over mismatch is that of one unit.
 
@@ -110,20 +111,27 @@ figure at each corner. The corners are tt (1.2 V, 27 C), ss_cold (1.1 V,
 70 C, fast transistors, low resistance, high capacitance), each at its own
 supply unless the row names one. Each figure names the run that made it:
 
-- **Extracted** figures come from the clean-clone CI run of commit f4029f7
-  (``.ci/run``, ``signoff run signoff/mosdub.toml``), with the pump
-  simulated from its extracted layout, capacitance only, and every other
-  block from its schematic.
-- **Schematic** figures come from ``make schematic-records`` on 2026-12-25,
-  with every block from its schematic, the pump included.
-- **Model** figures come from ``make model-records`` on 2026-12-25, the
-  real-number model with the parameters of each corner's block runs
-  (doc/model.rst).
+- **v0.4, extracted** figures come from the closing clean-clone CI run of
+  this release (``.ci/run``, ``signoff run signoff/mosdub.toml``), recorded
+  in doc/records/ci.md, with the pump simulated from its extracted layout,
+  capacitance only, and every other block from its schematic.
+- **v0.3, extracted** figures come from the clean-clone CI run of commit
+  f4029f7, the same way. They are the figures before this release's
+  changes: the divider that trims one unit a code, held segments started
+  latched, the quiescent bench with no load and no pull, the ripple over at
+  least 20 packet intervals and the backward charge by direction.
+- **Schematic (v0.3)** figures come from ``make schematic-records`` on
+  2026-12-25, with every block from its schematic, the pump included, on
+  the design of v0.3.
+- **Model (v0.3)** figures come from ``make model-records`` on 2026-12-25,
+  the real-number model with the parameters of each corner's block runs
+  (doc/model.rst), on the design of v0.3.
 
-Every transistor figure here comes from the step control that ``make
-convergence`` and ``make fine-records`` show converged (doc/convergence.rst),
-except the schematic trimmed error at tt and 1.1 V, whose run with the step
-control halved stopped with "Timestep too small".
+The v0.4 figures come from the step control that ``make convergence``
+shows converged (doc/convergence.rst). The v0.3 schematic and model
+records used the step control of v0.3, and ``make fine-records`` showed
+them converged except the schematic trimmed error at tt and 1.1 V, whose
+run with the step control halved stopped with "Timestep too small".
 
 A trimmed figure is the worst of the four cases (each range, at full load
 and with no load) with the code held. The code is chosen at the corner's
@@ -131,155 +139,180 @@ process, 1.2 V and 27 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 12 14 14 14
+   :widths: 30 10 10 13 13 13 11
 
    * - Row
      - Limit
      - Corner
-     - Extracted pump
-     - Schematic
-     - Model
+     - v0.4, extracted
+     - v0.3, extracted
+     - Schematic (v0.3)
+     - Model (v0.3)
    * - function_typical, untrimmed mean error at typical, both ranges, no load and full load
      - at most 40 mV
      - tt
+     - 11.45 mV
      - 13.46 mV
      - not run
      - not run
    * - function_corners, untrimmed mean error
      - at most 120 mV
      - tt
+     - 11.45 mV
      - 13.46 mV
      - not run
      - not run
    * -
      -
      - ss_cold
+     - 9.097 mV
      - 11.38 mV
      - not run
      - not run
    * -
      -
      - ff_hot
+     - 16.18 mV
      - 17.25 mV
      - not run
      - not run
    * - vout_trimmed, trimmed mean error at 1.1 V and 1.4 V
      - at most 40 mV
      - tt
+     - 1.750, 6.584 mV
      - 4.57, 7.51 mV
      - 4.29 (not shown converged), 7.15 mV
      - 3.47, 4.95 mV
    * -
      -
      - ss_cold
+     - 2.008, 5.034 mV
      - 3.47, 5.04 mV
      - 3.39, 4.77 mV
      - 3.67, 3.89 mV
    * -
      -
      - ff_hot
+     - 2.637, 8.355 mV
      - 5.18, 9.39 mV
      - 3.41, 8.96 mV
      - 3.45, 5.89 mV
    * - vout_trimmed_mismatch, worst of eight samples, each trimmed, at 1.1 V and 1.4 V
      - at most 40 mV
      - tt
+     - 5.457, 9.551 mV
      - 8.81, 11.69 mV
      - not run
      - not run
    * - ripple, 150 uA, 1.4 V
      - at most 30 mV
      - tt
+     - 11.22 mV
      - 11.48 mV
      - 13.22 mV
      - 17.36 mV
    * -
      -
      - ss_cold
+     - 11.56 mV
      - 11.01 mV
      - 8.61 mV
      - 15.89 mV
    * -
      -
      - ff_hot
+     - 15.86 mV
      - 15.64 mV
      - 15.07 mV
      - 18.20 mV
    * - efficiency_high, 150 uA, high range, 1.2 V
      - at least 50%
      - tt
+     - 72.06%
      - 71.82%
      - 73.10%
      - 73.34%
    * -
      -
      - ss_cold
+     - 71.87%
      - 71.50%
      - 72.95%
      - 73.18%
    * -
      -
      - ff_hot
+     - 71.57%
      - 71.08%
      - 72.19%
      - 73.46%
    * - efficiency_low, 20 uA, low range, 1.2 V
      - at least 45%
      - tt
+     - 65.79%
      - 62.82%
      - 63.81%
      - 70.27%
    * -
      -
      - ss_cold
+     - 66.03%
      - 64.06%
      - 64.99%
      - 70.13%
    * -
      -
      - ff_hot
+     - 60.86%
      - 52.42%
      - 53.09%
      - 70.37%
    * - efficiency_stretch, 150 uA, high range, 1.2 V (stretch)
      - at least 62%
      - tt
+     - 72.06%
      - 71.82%
      - 73.10%
      - 73.34%
    * - quiescent, no-load input current, low range, 1.2 V
      - at most 10 uA
      - tt
-     - 6.91 uA
+     - 4.679 uA, no load
+     - 6.91 uA, under a 20 uA pull
      - not run
      - not in the model
    * - startup, enable to 1.75 V from 0 V, no load, high range, 1.1 V
      - at most 30 us
      - tt
+     - 8.938 us
      - 8.94 us
      - 9.04 us
      - 6.23 us
    * -
      -
      - ss_cold
+     - 13.94 us
      - 13.95 us
      - 14.04 us
      - 6.86 us
    * -
      -
      - ff_hot
+     - 7.534 us
      - 7.54 us
      - 7.65 us
      - 6.23 us
    * - trim_step, largest step between adjacent codes
      - at most 8 mV
      - tt
+     - 7.90 mV
      - 7.92 mV
      - same deck
      - not run
    * -
      -
      - ss_cold
+     - 7.90 mV
      - 7.93 mV
      - same deck
      - not run
@@ -287,47 +320,55 @@ process, 1.2 V and 27 C.
      -
      - ff_hot
      - 7.90 mV
+     - 7.90 mV
      - same deck
      - not run
    * - trim_span, smaller span below and above 1.800 V
      - at least 120 mV
      - tt
+     - 122.3 mV
      - 122.4 mV
      - same deck
      - not run
    * -
      -
      - ss_cold
+     - 122.2 mV
      - 122.4 mV
      - same deck
      - not run
    * -
      -
      - ff_hot
+     - 122.1 mV
      - 121.9 mV
+     - same deck
+     - not run
+   * - trim_step_mismatch, largest step over eight mismatch samples
+     - at most 8 mV
+     - tt
+     - 7.92 mV
+     - not a row
+     - same deck
+     - not run
+   * - trim_span_mismatch, smaller span over eight mismatch samples
+     - at least 120 mV
+     - tt
+     - 121.8 mV
+     - not a row
      - same deck
      - not run
    * - model_agreement, model against transistors, efficiency at 150 uA, 1.2 V
      - at most 3 points
      - tt
+     - 1.34 points
      - 1.70 points
      - not run
      - against the extracted pump
-   * -
-     -
-     - ss_cold, 1.2 V
-     - 1.76 points
-     - not run
-     - printed, not judged
-   * -
-     -
-     - ff_hot, 1.2 V
-     - 2.40 points
-     - not run
-     - printed, not judged
    * - logic_bench, errors of the logic bench around the model
      - 0
      - Icarus, no corner
+     -
      -
      -
      - 0
@@ -336,10 +377,12 @@ process, 1.2 V and 27 C.
      - Icarus, no corner
      -
      -
+     -
      - 0
    * - flow_violations, after the stock OpenROAD flow
      - 0
      - slow and fast
+     - 0
      - 0
      -
      -
@@ -347,34 +390,73 @@ process, 1.2 V and 27 C.
      - at least 0 ns
      - slow and fast
      - 0.687 ns
+     - 0.687 ns
      -
      -
    * - flow_hold_slack, 5% derate
      - at least 0 ns
      - slow and fast
      - 0.396 ns
+     - 0.396 ns
      -
      -
 
 The logic rows come from the logic bench in Icarus, which has no process
 corner, and the flow rows from the flow's own slow (ss_n40C_1v28) and fast
-(ff_n40C_1v56) Liberty corners, both from the CI run. The logic figures
+(ff_n40C_1v56) Liberty corners, both from the CI runs. The logic figures
 sit in the model column, because the model closes the loop of the logic
-bench, and the flow figures in the extracted column, because they come
-from the routed layout. The
-schematic runs cover the regulation and startup benches only, and the
-model gives no quiescent current, because it leaves out the idle currents.
-The model's low-range efficiency reads about 7 points high for that
-reason, and its start-up is fast because its output switches have no
-threshold (doc/model.rst). The untrimmed error at the trim condition was
-6.49 mV, 5.76 mV and 7.00 mV with the pump extracted, and 6.66 mV,
-5.72 mV and 7.18 mV on the schematic, at tt, ss_cold and ff_hot.
+bench, and the flow figures in the extracted columns, because they come
+from the routed layout. The schematic runs cover the regulation and
+startup benches only, and the model gives no quiescent current, because it
+leaves out the idle currents. The model's low-range efficiency reads about
+7 points high for that reason, and its start-up is fast because its output
+switches have no threshold (doc/model.rst).
+
+The untrimmed error at the trim condition was 8.218 mV, 7.544 mV and
+9.019 mV in v0.4 at tt, ss_cold and ff_hot, each trimmed with code -1,
+against 6.49 mV, 5.76 mV and 7.00 mV in v0.3. Over the eight mismatch
+samples it ran from 0.49 mV to 41.3 mV, with codes -2 to +5
+(doc/records/ci.md).
+
+The v0.3 figures differ from v0.4 mainly through the divider, which trims
+one unit a code and draws 0.21 uA where v0.3's drew 1 uA, and through the
+held segment, which now starts latched as in a real part. The v0.3
+quiescent figure came from a run under a 20 uA pull and the v0.3 ripple
+from five or more packet intervals, so neither is taken under its row's
+condition.
 
 The stretch row ``efficiency_stretch`` (at least 62% at typical, 1.2 V and
 150 uA) is met with the figure of efficiency_high at tt. The project's own
-rows on the core's stress, the packets per decision, late phase flips, the
-re-enable minimum, the backward charge, the comparator at a starved supply
-and the model's headroom are listed in the README.
+rows on the core's stress, the start-up stress, the packets per decision,
+late phase flips, the re-enable minimum, the backward charge, the
+comparator at a starved supply and the model's headroom are listed in the
+README.
+
+No-load input current
+~~~~~~~~~~~~~~~~~~~~~
+
+The quiescent bench gives the input current with no load and no pull, in
+the low range at 1.2 V, averaged over three whole packet intervals after
+the output settles, with the held segment latched. ``make noload-current``
+ran it at every corner and at 0 C, 27 C and 70 C on 2026-12-26, on the
+design of commit 6830977, with the pump extracted and the other blocks
+from their schematics. The quiescent row (at most 10 uA) is judged at tt
+and 27 C only, and that cell is the CI run's figure too.
+
+=========  ==========  ==========  ==========
+Corner     0 C         27 C        70 C
+=========  ==========  ==========  ==========
+tt         4.564 uA    4.679 uA    5.194 uA
+ss_cold    4.386 uA    4.455 uA    4.582 uA
+ff_hot     4.913 uA    5.457 uA    8.522 uA
+=========  ==========  ==========  ==========
+
+Of the 4.679 uA at tt and 27 C, the VIN-domain blocks (drivers, control
+logic, and the VIN side of the divider, comparator and precharge) draw
+3.455 uA and the pump core 1.225 uA, which feeds the 1.186 uA that the
+VOUT side draws. At ff_hot and 70 C the VIN domain draws 7.209 uA. The
+review of v0.3 reported 17.1 uA at ff_hot for v0.3, whose held segment sat
+at its symmetric point.
 
 Noise
 ~~~~~
@@ -449,9 +531,11 @@ Trim each part once, at 1.2 V, 27 C, 150 uA and RANGE high:
 The trim span is at least 120 mV each side at every corner and the step
 at most 8 mV (the rows trim_span and trim_step). The regulation bench trims
 each corner and each mismatch sample with this script. Over the eight
-mismatch samples of the CI run the untrimmed errors were 9.0 mV to 37.5 mV
-and the codes -5 to +3. The model trimmed a part for every code and held
-each within 10.4 mV over supply, range and load (doc/model.rst).
+mismatch samples of the CI run of commit 6830977 the untrimmed errors were
+0.49 mV to 41.3 mV and the codes -2 to +5, and every step between codes
+lay between 7.85 mV and 7.92 mV. The model of v0.3 trimmed a part for
+every code and held each within 10.4 mV over supply, range and load
+(doc/model.rst).
 
 Start-up sequence
 -----------------
@@ -467,8 +551,10 @@ the pump simply runs. With the output still charged, the detector keeps
 the switch off, so a re-enable costs the output nothing.
 
 From a discharged output with no load in the high range at 1.1 V, the
-output reaches 1.75 V in 8.94 us at tt, 13.95 us at ss_cold and 7.54 us at ff_hot after EN (startup row, extracted, CI run
-of commit f4029f7). The precharge switch draws its charge from the cell's
+output reaches 1.75 V in 8.938 us at tt, 13.94 us at ss_cold and 7.534 us
+at ff_hot after EN (startup row, extracted, CI run of commit 6830977). The
+largest voltage across a core device through the start-up and a re-enable
+at 1.4 V is 1.546 V at ff_hot, against the kit's 1.95 V. The precharge switch draws its charge from the cell's
 pin capacitor in a peak of up to 199 mA at ff_hot and 1.4 V (74 mA at tt,
 17 mA at ss_cold), from ``signoff sim signoff/mosdub.toml precharge`` on
 the schematic. Nothing in the block limits that peak, so keep VIN's

@@ -411,8 +411,10 @@ otherwise, and each names its run.
        bodies split between VOUT and ground so that the tap follows VOUT
        (doc/failures/trim-mismatch.rst, divider-tap-tail.rst).
      - trim_step_mismatch and trim_span_mismatch, locked, over eight
-       samples in CI. ``signoff sim ... trim --samples 8`` gave steps of
-       7.90 mV to 7.92 mV and spans of 121.7 mV or more at every corner.
+       samples in CI. The clean-clone CI run of commit 6830977 gave steps of
+       7.85 mV to 7.92 mV on every sample and spans of 121.8 mV or more,
+       and 7.87 mV to 7.90 mV and 122.1 mV or more at the three corners
+       (doc/records/ci.md).
    * - D2
      - Held segments started at the symmetric point, where both switches of
        each side conduct (segment B at 1.66 V to 1.68 V through every
@@ -432,14 +434,16 @@ otherwise, and each names its run.
      - The quiescent bench runs the low range with no load and no pull for
        three whole packet intervals after it settles, and averages the cell
        current over them (doc/failures/noload-condition.rst).
-     - quiescent row in CI. ``make noload-check`` compares the short
-       no-load means with full-length runs (doc/convergence.rst).
+     - quiescent row in CI, 4.679 uA at tt in the closing CI run.
+       ``make noload-check`` compares the short no-load means with
+       full-length runs (doc/convergence.rst).
    * - D7
      - No no-load current over temperature (17.1 uA at ff_hot, partly D2).
      - Datasheet
      - ``make noload-current`` runs the quiescent bench at every corner and
        at 0 C, 27 C and 70 C.
-     - The datasheet's no-load table.
+     - The datasheet's no-load table: 4.386 uA to 8.522 uA over the three
+       corners at 0 C, 27 C and 70 C, the most at ff_hot and 70 C.
    * - D9
      - backward_charge netted the pin currents and read 0.53% at ss_cold
        against 0.67% per device.
@@ -455,7 +459,9 @@ otherwise, and each names its run.
      - Ripple row reads low
      - At 1.4 V the high-range full-load case runs 14 us and the bench fails
        under 20 intervals (doc/failures/ripple-window.rst).
-     - ripple row, with ripple_intervals printed beside it.
+     - ripple row, with ripple_intervals printed beside it. The closing CI
+       run held 25, 31 and 22 intervals at tt, ss_cold and ff_hot, and read
+       11.22 mV, 11.56 mV and 15.86 mV.
    * - D11
      - Convergence was shown for the function and startup benches only,
        and the halved schematic run at tt, 1.1 V, low range failed with
@@ -498,12 +504,13 @@ otherwise, and each names its run.
      - A submission may not land
      - The regulation bench runs only the cases that its rows read at each
        supply, and ctrl as XSPICE event cells timed from transistor runs
-       outside 1.2 V. The profile showed that the step window took half of
-       each whole-regulator run, so its corners now sit 250 ps apart instead
-       of 125 ps. The long single runs start first, and the start-up stress
-       row reads 1.4 V instead of repeating the slow corner's 1.1 V run. The
-       trim bench interpolates 10 mV sweeps, and the model bench runs its
-       transistor case at tt only.
+       outside 1.2 V. The step window's corners sit 250 ps apart instead of
+       125 ps, except at the fast process, which saves about 8% of the
+       Newton iterations. The start-up stress row reads 1.4 V instead of
+       repeating the slow corner's 1.1 V run. The trim bench interpolates
+       10 mV sweeps, and the model bench runs its transistor case at tt
+       only. The closing CI run took 28.5 minutes, over the 25 minutes
+       kept as the bound, so this finding stays open.
      - The README's CPU table from the closing clean-clone CI run, ``make
        profile``, ``make convergence`` (250 ps against 125 ps) and ``make
        ctrl-events-check`` (doc/convergence.rst).

@@ -2,11 +2,11 @@
 
 # Writes doc/records/ci.md from the folders that a finished `.ci/run` left
 # in a clean clone: each configuration's spec/table.md as signoff wrote it,
-# and each bench's seconds summed over its runs. A Tcl bench prints "took N s"
-# for every ngspice run. A deck bench's run takes from its run.log.cmd,
-# written as the run starts, to the last write of its run.log. Every ngspice
-# run uses one thread, so the seconds stand close to CPU seconds on a loaded
-# machine.
+# every figure by corner from its spec/values.csv, the untrimmed error and
+# code of each regulation run, and each bench's seconds. A run's seconds
+# run from its command line file, written as the run starts, to the last
+# write in its folder. Every run uses one thread, so on a loaded machine
+# they stand close to CPU seconds.
 #
 #   tclsh scripts/ci_record.tcl CLONE WALL_MINUTES CPU_MINUTES
 
@@ -50,31 +50,64 @@ foreach config {mosdub mosdub_pump} {
     append text "## $config\n\n[string trim [slurp $table]]\n\n"
 }
 
+# Copy every figure by corner
+foreach config {mosdub mosdub_pump} {
+    set path [file join $clone build signoff $config spec values.csv]
+    puts "ci_record: reading $path"
+    set lines [split [string trim [slurp $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "unexpected header in $path: [lindex $lines 0]"
+    }
+    append text "## $config by corner\n\n| Row | Where | Value | Unit | Netlist |\n|---|---|---|---|---|\n"
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            fail "unparsed line in $path: $line"
+        }
+        append text "| [join $fields { | }] |\n"
+    }
+    append text "\n"
+}
+
+# Collect the untrimmed error of each regulation run
+append text "## Untrimmed error at the trim condition\n\n"
+append text "Each regulation run trims its part from an untrimmed run at 1.2 V, 27 C, 150 uA.\n\n"
+append text "| Run | Untrimmed error | Code |\n|---|---|---|\n"
+set runs 0
+foreach folder [lsort -dictionary [glob -nocomplain -type d [file join $clone build signoff mosdub spec regulation *]]] {
+    set log [slurp [file join $folder command.log]]
+    if {![regexp -line {^error_untrimmed_mv = (\S+)$} $log -> error] || ![regexp -line {^code = (\S+)$} $log -> code]} {
+        fail "no untrimmed error or code in [file join $folder command.log]"
+    }
+    append text "| [file tail $folder] | $error mV | $code |\n"
+    incr runs
+}
+if {$runs == 0} {
+    fail "no regulation runs under $clone"
+}
+append text "\n"
+
 # Sum each bench's seconds
 append text "## Seconds by bench\n\n| Configuration | Bench | Runs | Seconds |\n|---|---|---|---|\n"
 set total 0.0
 foreach config {mosdub mosdub_pump} {
     foreach bench [lsort [glob -nocomplain -type d [file join $clone build signoff $config spec *]]] {
-        set seconds 0.0
+        set seconds 0
         set runs 0
         foreach folder [glob -nocomplain -type d [file join $bench *]] {
-            set log [file join $folder command.log]
-            if {[file exists $log]} {
-                foreach {match value} [regexp -all -inline {took ([0-9.]+) s} [slurp $log]] {
-                    set seconds [expr {$seconds + $value}]
-                    incr runs
-                }
-            } elseif {[file exists [file join $folder run.log]]} {
-                set seconds [expr {$seconds + [file mtime [file join $folder run.log]] - [file mtime [file join $folder run.log.cmd]]}]
-                incr runs
-            }
+            set starts [glob -nocomplain [file join $folder command.log.cmd] [file join $folder run.log.cmd]]
+            if {[llength $starts] == 0} continue
+            set start [tcl::mathfunc::min {*}[lmap path $starts {file mtime $path}]]
+            set end [tcl::mathfunc::max {*}[lmap path [glob -type f [file join $folder *]] {file mtime $path}]]
+            incr seconds [expr {$end - $start}]
+            incr runs
         }
         if {$runs == 0} continue
         set total [expr {$total + $seconds}]
-        append text [format "| %s | %s | %d | %.0f |\n" $config [file tail $bench] $runs $seconds]
+        append text [format "| %s | %s | %d | %d |\n" $config [file tail $bench] $runs $seconds]
     }
 }
-append text [format "\nThe benches' ngspice runs took %.0f s in all, %.1f minutes.\n" $total [expr {$total / 60.0}]]
+append text [format "\nThe bench runs took %.0f s in all, %.1f minutes.\n" $total [expr {$total / 60.0}]]
 
 # Write the record
 set channel [open doc/records/ci.md w]

@@ -6,8 +6,7 @@
 # the regeneration holds the step there without a global maximum step.
 # The fast process regenerates quickest and keeps corners 125 ps apart. At
 # 250 ps its function bench fired two packets on one decision. Corners
-# 125 ps apart cost 1.7 times the CPU of a whole-regulator run at tt with
-# ctrl as event cells (doc/convergence.rst).
+# 125 ps apart take 8% more Newton iterations at tt (doc/convergence.rst).
 # The corners sit 25 ps off whole nanoseconds, clear of the corners of the
 # other sources, and repeat after each CLK source edge (every 100 ns). The
 # StrongARM splits 2.0 ns to 3.6 ns after the source edge at tt and ff_hot

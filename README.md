@@ -56,13 +56,13 @@ The control logic is 247 transistors of sky130_fd_sc_hd cells (4 dfrtp, 3 dfxtp 
 
 ## Trim
 
-mosdub_divider is a string of 243 units of res_high_po_1p41, each 1.41 um by 150 um (about 8.5 Mohm, 0.21 uA at 1.8 V). From VOUT down it holds 135 fixed units, a 207 um adjust resistor, the 31 units of the trim string and 76 lower units to ground. A five-level tree of 4 um NMOS switches picks one of the 32 taps of the trim string, so every code moves the tap by exactly one unit, through five switches on every path. The units' bodies sit on VOUT or on ground in proportion to the voltage along the string, and a MIM bank that follows the code couples the tap to VOUT, so the tap follows a packet within a decision.
+mosdub_divider is a string of 242 units of res_high_po_1p41, each 1.41 um by 150 um, and one adjust resistor of 207 um (about 8.5 Mohm, 0.21 uA at 1.8 V). From VOUT down it holds 135 fixed units, a 207 um adjust resistor, the 31 units of the trim string and 76 lower units to ground. A five-level tree of 4 um NMOS switches picks one of the 32 taps of the trim string, so every code moves the tap by exactly one unit, through five switches on every path. The units' bodies sit on VOUT or on ground in proportion to the voltage along the string, and a MIM bank that follows the code couples the tap to VOUT, so the tap follows a packet within a decision.
 
 Trim each part once at 1.2 V, 27 C, 150 uA and RANGE high. Measure the mean output with TRIM at 0, and run `tclsh tools/trim.tcl VOLTS`, which prints the code to program. It computes round((1.800 V - output) / 7.895 mV) and clamps it to -16 to 15, with a warning beyond the span. It fails, with a message and a non-zero exit, on an output that the clamped code would leave more than 40 mV from 1.800 V, and on an input that is not one plain number between 1.1 V and 2.8 V. The regulation and startup benches trim each corner and each mismatch sample with the same script.
 
 ## Model
 
-model/mosdub.sv models the doubler, its drivers, the divider, the comparator and the precharge in real numbers, around the RTL of the control logic. Each flying node relaxes by an exact exponential towards VOUT through its output switch or towards VIN through its recharge switch, and the drivers pay for the charge of the top-plate and bottom-plate parasitics. Its parameters are the switch resistances, the two parasitic ratios and the comparator offset, and the `model` bench takes them at each corner from DC and AC runs of the drawn core devices, the extracted pump and the comparator bench. The same bench runs the model and the transistors on one case and prints the difference in efficiency (model_agreement). doc/model.rst describes the model, and `make model-records` gives what is too long for CI from it: the no-load packet interval at every corner, the output spectrum over 1.31 ms, and the trimmed error of all 32 codes.
+model/mosdub.sv models the doubler, its drivers, the divider, the comparator and the precharge in real numbers, around the RTL of the control logic. Each flying node relaxes by an exact exponential towards VOUT through its output switch or towards VIN through its recharge switch, and the drivers pay for the charge of the top-plate and bottom-plate parasitics. Its parameters are the switch resistances, the two parasitic ratios and the comparator offset, and the `model` bench takes them at each corner from DC and AC runs of the drawn core devices, the extracted pump and the comparator bench. The same bench runs the model and the transistors on one case and prints the difference in efficiency (model_agreement), at tt. The `headroom` bench is the same bench without the transistor case, and gives model_headroom at every corner. doc/model.rst describes the model, and `make model-records` gives what is too long for CI from it: the no-load packet interval at every corner, the output spectrum over 1.31 ms, and the trimmed error of all 32 codes.
 
 ## Control logic
 
@@ -70,43 +70,63 @@ The `logic` bench runs benches/logic_bench.sv, which drives EN, RANGE and the lo
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit f4029f7, on 2026-12-25 on this 8-core machine, and the closing clean-clone CI run of commit bc26503 (40.4 minutes) gave every figure the same.  The pump is simulated extracted from its layout, capacitance only, in every row, and every other block from its schematic. signoff calls each such row "met on the schematic", because not every block in it is extracted. The rows and their limits are the specification's, and rows marked own are the project's. Each regulator row runs at the corner's own supply unless the row names one, so tt is at 1.2 V, ss_cold at 1.1 V and ff_hot at 1.4 V. signoff/pending lists every row that is not met yet.
+Every figure below comes from the clean-clone CI run of commit 6830977 (`.ci/run` with an empty HOME, ../shared beside the clone) on 2026-12-26 on this 8-core machine, which ended SIGNOFF PASS on both configurations with every planted fault caught and signoff/pending empty. doc/records/ci.md holds that run's tables as signoff wrote them, generated by scripts/ci_record.tcl. The pump is simulated extracted from its layout, capacitance only, in every row, and every other block from its schematic. signoff calls each such row "met on the schematic", because not every block in it is extracted. The rows and their limits are the specification's, and rows marked own are the project's. Each regulator row runs at the corner's own supply unless the row names one, so tt is at 1.2 V, ss_cold at 1.1 V and ff_hot at 1.4 V. signoff/pending lists every row that is not met yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, untrimmed mean error at typical | at most 40 mV | 13.46 mV | | |
-| function_corners, untrimmed mean error | at most 120 mV | 13.46 mV | 11.38 mV | 17.25 mV |
-| vout_trimmed, at 1.1 V and 1.4 V | at most 40 mV | 4.57, 7.51 mV | 3.47, 5.04 mV | 5.18, 9.39 mV |
-| Untrimmed error at the trim condition, and the code | not a row | 6.49 mV, code -1 | 5.76 mV, code -1 | 7.00 mV, code -1 |
-| vout_trimmed_mismatch, worst of eight samples, at 1.1 V and 1.4 V | at most 40 mV | 8.81, 11.69 mV | | |
-| ripple, 150 uA, 1.4 V | at most 30 mV | 11.48 mV | 11.01 mV | 15.64 mV |
-| efficiency_high, 150 uA, 1.2 V | at least 50% | 71.82% | 71.50% | 71.08% |
-| efficiency_low, 20 uA, 1.2 V | at least 45% | 62.82% | 64.06% | 52.42% |
-| efficiency_stretch, 150 uA, 1.2 V | at least 62% | 71.82% | | |
-| quiescent, low range, 1.2 V | at most 10 uA | 6.91 uA | | |
-| startup, to 1.75 V at 1.1 V | at most 30 us | 8.94 us | 13.95 us | 7.54 us |
-| trim_step | at most 8 mV | 7.92 mV | 7.93 mV | 7.90 mV |
-| trim_span | at least 120 mV | 122.4 mV | 122.4 mV | 121.9 mV |
-| core_stress (own) | at most 1.95 V | 1.504 V | 1.290 V | 1.755 V |
+| function_typical, untrimmed mean error at typical | at most 40 mV | 11.45 mV | | |
+| function_corners, untrimmed mean error | at most 120 mV | 11.45 mV | 9.097 mV | 16.18 mV |
+| Untrimmed error at the trim condition, and the code (not a row) | | 8.218 mV, code -1 | 7.544 mV, code -1 | 9.019 mV, code -1 |
+| vout_trimmed, trimmed mean error at 1.1 V and 1.4 V | at most 40 mV | 1.750, 6.584 mV | 2.008, 5.034 mV | 2.637, 8.355 mV |
+| vout_trimmed_mismatch, worst of eight samples, at 1.1 V and 1.4 V | at most 40 mV | 5.457, 9.551 mV | | |
+| ripple, 150 uA, 1.4 V | at most 30 mV | 11.22 mV | 11.56 mV | 15.86 mV |
+| efficiency_high, 150 uA, 1.2 V | at least 50% | 72.06% | 71.87% | 71.57% |
+| efficiency_low, 20 uA, 1.2 V | at least 45% | 65.79% | 66.03% | 60.86% |
+| efficiency_stretch, 150 uA, 1.2 V | at least 62% | 72.06% | | |
+| quiescent, no load, low range, 1.2 V | at most 10 uA | 4.679 uA | | |
+| startup, to 1.75 V at 1.1 V | at most 30 us | 8.938 us | 13.94 us | 7.534 us |
+| trim_step | at most 8 mV | 7.90 mV | 7.90 mV | 7.90 mV |
+| trim_span | at least 120 mV | 122.3 mV | 122.2 mV | 122.1 mV |
+| trim_step_mismatch, worst of eight samples | at most 8 mV | 7.92 mV | | |
+| trim_span_mismatch, worst of eight samples | at least 120 mV | 121.8 mV | | |
+| core_stress (own), function cases | at most 1.95 V | 1.266 V | 1.126 V | 1.535 V |
+| startup_stress (own), start-up and re-enable at 1.4 V | at most 1.95 V | 1.436 V | 1.435 V | 1.546 V |
 | packets_per_decision (own) | at most 1 | 1 | 1 | 1 |
 | late_flips (own) | 0 | 0 | 0 | 0 |
 | comparator_low_supply (own), reads as pump | 1 | 1 | 1 | 1 |
-| reenable_minimum (own), at 1.1 V | at least 1.75 V | 1.797 V | 1.798 V | 1.785 V |
-| backward_charge (own) | at most 1% | 0.19% | 0.53% | 0.02% |
+| reenable_minimum (own), at 1.1 V | at least 1.75 V | 1.799 V | 1.799 V | 1.798 V |
+| backward_charge (own), largest share of any core switch | at most 1% | 0.285% | 0.981% | 0.026% |
 | pump_current, extracted pump at 1.1 V | at least 165 uA | 265.5 uA | 231.0 uA | 293.2 uA |
-| model_agreement, model against transistors at 150 uA, 1.2 V | at most 3 points | 1.70 points | 1.76 points (printed) | 2.40 points (printed) |
-| model_headroom (own), model's current into 1.84 V at 1.1 V | at least 180 uA | 293.6 uA | 261.3 uA | 327.2 uA |
+| model_agreement, model against transistors at 150 uA, 1.2 V | at most 3 points | 1.34 points | | |
+| model_headroom (own), model's current into 1.84 V from a 1.1 V input | at least 180 uA | 293.6 uA | 261.3 uA | 327.2 uA |
 | logic_bench, errors of the logic bench around the model | 0 | 0 | | |
 | logic_reset, unknown outputs after reset, RTL and netlist | 0 | 0 | | |
 | flow_violations, after the stock OpenROAD flow | 0 | 0, at the slow and fast Liberty corners | | |
 | flow_setup_slack, 5% derate | at least 0 ns | 0.687 ns, slow corner | | |
 | flow_hold_slack, 5% derate | at least 0 ns | 0.396 ns, fast corner | | |
 
-A trimmed figure is the worst of the four cases (each range, at full load and with no load) with the code held. The code is chosen at the corner's process, 1.2 V and 27 C, from an untrimmed run at code 0, and the untrimmed row above gives that run's error. The eight mismatch samples drew untrimmed errors of 9.0 mV to 37.5 mV and codes of -5 to +3, and each sample was trimmed on its own. At ss_cold, 1.1 V and 150 uA the pump fired on 54.8% of decisions, so the slow corner keeps its headroom.
+A trimmed figure is the worst of the four cases (each range, at full load and with no load) with the code held. The code is chosen at the corner's process, 1.2 V and 27 C, from an untrimmed run at code 0, whose error the third line gives. The eight mismatch samples drew untrimmed errors of 0.49 mV to 41.3 mV and codes of -2 to +5, and each sample was trimmed on its own.
 
-The no-load means come from short cases, as the section on simulation says. At tt the high range's no-load mean read 3.8 mV high against a 60 us run (`make noload-check`), so the high-range errors above may be some 4 mV pessimistic. The low range agreed within 0.2 mV.
+The no-load means come from short cases, as the section on simulation says, and `make noload-check` compares them with full-length runs (doc/convergence.rst). They agree within 0.5 mV in both ranges at every corner at 1.1 V and 1.4 V, except the high range at ss_cold and 1.4 V, where the short case read 1.12 mV low. There the regulation bench takes that case's mean from a full-length run. The model rows come from the `model` bench, which simulates the transistor case with the same pump and blocks as the other rows. The logic rows come from Icarus, with no process corner, and the flow rows from the flow's own slow (ss_n40C_1v28) and fast (ff_n40C_1v56) Liberty corners. doc/datasheet.rst gives the rows on the schematic and from the model of v0.3 as well.
 
-The model rows come from the `model` bench, which simulates the transistor case with the same pump and blocks as the other rows. The logic rows come from Icarus, with no process corner, and the flow rows from the flow's own slow (ss_n40C_1v28) and fast (ff_n40C_1v56) Liberty corners. Both `signoff run signoff/mosdub.toml` and `signoff run signoff/mosdub_pump.toml` ended with SIGNOFF PASS, every planted fault was caught, and signoff/pending is empty. doc/datasheet.rst gives the same rows on the schematic and from the model as well.
+### Before and after
+
+This release moved the figures below. The v0.3 figures come from the clean-clone CI run of commit f4029f7, and the v0.4 figures from the run above.
+
+| Row | Corner | v0.3 | v0.4 | Changes that bear on it |
+|---|---|---|---|---|
+| trim_step_mismatch, worst sample | tt | 8.11 mV to 8.51 mV (review of v0.3, not in CI) | 7.92 mV | The divider trims one unit a code |
+| trim_span_mismatch, worst sample | tt | 116.1 mV (review of v0.3, not in CI) | 121.8 mV | The divider trims one unit a code |
+| trim_step | tt, ss_cold, ff_hot | 7.92, 7.93, 7.90 mV | 7.90, 7.90, 7.90 mV | The new divider |
+| quiescent | tt | 6.91 uA, with a 20 uA pull and held segments at the symmetric point | 4.679 uA | No load and no pull, latched start, and a string of 8.5 Mohm |
+| function_corners | tt, ss_cold, ff_hot | 13.46, 11.38, 17.25 mV | 11.45, 9.097, 16.18 mV | The new divider's ratio and the latched start |
+| vout_trimmed at 1.4 V | tt, ss_cold, ff_hot | 7.51, 5.04, 9.39 mV | 6.584, 5.034, 8.355 mV | The new divider and the latched start |
+| vout_trimmed_mismatch, worst | tt | 11.69 mV | 9.551 mV | The new divider and the latched start |
+| ripple | tt, ss_cold, ff_hot | 11.48, 11.01, 15.64 mV over five or more intervals | 11.22, 11.56, 15.86 mV over at least 20 | The longer case at 1.4 V |
+| efficiency_low | tt, ss_cold, ff_hot | 62.82%, 64.06%, 52.42% | 65.79%, 66.03%, 60.86% | The held segment latched, and a divider that draws a quarter of the current |
+| backward_charge | tt, ss_cold, ff_hot | 0.19%, 0.53%, 0.02%, pin currents netted | 0.285%, 0.981%, 0.026% | Each switch integrated by direction |
+| core_stress, and startup_stress from this release | ff_hot | 1.755 V, steady cases only | 1.535 V in the function cases, 1.546 V through start-up at 1.4 V | The latched start and the new divider. The fall of core_stress was not traced to one of them |
+| model_agreement | tt | 1.70 points | 1.34 points | The latched start and the new divider in the transistor case |
 
 ## Getting started
 
@@ -209,25 +229,30 @@ The whole regulator is simulated with method=gear, klu and trtol 1. A StrongARM 
 
 Every charged case starts near its steady state, with each flying node in the latched state of phase 0, its first node at VIN and its second at the output, as the held segment sits in a real part. A full-load case runs 4 us (high range) or 7.5 us (low range) from 1.80 V, and its figures are taken over whole packet intervals after the first skipped decision. At 1.4 V the high-range full-load case runs 14 us, so that the ripple comes from at least 20 packet intervals. An efficiency counts the energy left on the output capacitor between the ends of that window.
 
-A no-load packet interval in the high range is some 30 us, longer than the regulation rows can afford, so a no-load case of the function and regulation benches runs 3.5 us with a 20 uA bench pull that brings a packet within a few microseconds. Its mean is the trip level plus half the lift of one packet, and `make noload-check` compares it with full-length runs with no load. The quiescent bench runs with no load and no pull, in the low range, for three whole packet intervals after the output settles, and averages the cell current over them.
+A no-load packet interval in the high range is some 30 us, longer than the regulation rows can afford, so a no-load case of the function and regulation benches runs 3.5 us with a 20 uA bench pull that brings a packet within a few microseconds. Its mean is the trip level plus half the lift of one packet, and `make noload-check` compares it with full-length runs with no load. Where the two disagree by more than 0.5 mV, in the high range at ss_cold and 1.4 V, the regulation bench runs the full-length run, one whole packet interval of about 67 us from the trip level, and takes the mean from it. The quiescent bench runs with no load and no pull, in the low range, for three whole packet intervals after the output settles, and averages the cell current over them.
 
 The regulation bench runs ctrl as XSPICE event cells outside 1.2 V, with each output's delays and edges taken from transistor runs of the synthesised netlist at the same process, supply and temperature (`make ctrl-timing`). The efficiency rows at 1.2 V, the function, startup and quiescent benches and the model's transistor case keep ctrl on the kit's transistors. `make ctrl-events-check` compares the two (doc/convergence.rst).
 
 ## CPU time
 
-The clean-clone CI run of commit f4029f7 took 40.2 minutes of wall time on this 8-core machine, of which the regulator's rows took 33.4 minutes in its `signoff run` and its three planted faults 5.9 minutes. Every ngspice run uses one thread, and signoff runs eight at a time. The table gives each bench's seconds, summed over its runs, from the times that the benches print (the Tcl benches) or from their log files (the ngspice decks). They are wall seconds of single-thread runs on a fully loaded machine, so they stand close to CPU seconds.
+The clean-clone CI run of commit 6830977 took 28.5 minutes of wall time and 185.2 CPU-minutes (user and system time of `.ci/run` and everything that it started) on this 8-core machine. Its `signoff run signoff/mosdub.toml` spent 1,411 s on the rows and 250 s on the three planted faults, and the pump's configuration took about a minute. That is over the 25 minutes that this project keeps CI within, by 3.5 minutes. Every ngspice run uses one thread, and signoff runs eight at a time.
 
-| Bench | Runs | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function | 4 cases a corner | 429 s | 472 s | 416 s |
-| regulation | 5 a corner and supply, 16 mismatch runs | 503 s to 594 s a run, 13,689 s in all | | |
-| startup | 3 a corner | 376 s | 533 s | 356 s |
-| quiescent | 1 | 108 s | | |
-| trim | 1 a corner | 171 s | 228 s | 22 s |
-| comparator | 1 a corner | 97 s | 98 s | 95 s |
-| drivers | 1 a corner | 16 s | 18 s | 16 s |
-| model | block runs, the model and 1 transistor case a corner | 170 s | 177 s | 169 s |
-| logic | the logic bench and two reset tests | 2 s | | |
-| flow | the OpenROAD flow with its DRC | 59 s | | |
+The table gives each bench's seconds, from doc/records/ci.md. A run's seconds run from its start to the last write in its folder, with eight runs side by side, so they stand close to CPU seconds.
 
-The rows of the older benches come from the CI run of commit 6ac919a, whose benches and circuits the later run shares. The model, logic and flow rows come from the run of f4029f7. The regulator's benches took about 17,100 s in all, so the run's length is bound by the 25 regulation runs of about 9 minutes each, eight at a time.
+| Bench | Runs | Seconds | Per run |
+|---|---|---|---|
+| regulation | 25 (3 corners at 1.1 V, 1.2 V and 1.4 V, and 8 mismatch samples at 1.1 V and 1.4 V) | 6,285 | 127 s to 360 s |
+| function | 3 | 1,116 | 364 s to 387 s |
+| startup | 6 (3 corners at 1.1 V and 1.4 V) | 1,649 | 190 s to 418 s |
+| quiescent | 1 | 587 | |
+| model | 3 | 459 | |
+| comparator | 3 | 359 | |
+| flow | 1 | 68 | |
+| trim | 11 (3 corners and 8 mismatch samples) | 64 | |
+| drivers | 3 | 44 | |
+| pump (signoff/mosdub_pump.toml) | 3 | 9 | |
+| logic | 1 | 2 | |
+
+A dry run of `.ci/run` on a copy of the working tree earlier the same day, before the step window and the start-up row took their present form, took 37 minutes and 230 CPU-minutes, and its regulation and startup benches took 7,705 s and 2,371 s. `make profile` counts 8% fewer Newton iterations with the window's corners 250 ps apart than 125 ps apart, and the start-up row no longer repeats the slow corner's 1.1 V run. The iteration counts do not explain the rest of that fall. The same deck, with the same iteration count, ran 0.49 ms and 0.68 ms an iteration in two runs on this machine an hour apart, so a run's time here carries some 40% of the machine's own spread. signoff starts the runs in the order of the rows, so the quiescent bench, one run of some 590 s, starts only after the 25 regulation runs and ends the rows' part of the run.
+
+`make profile` also gives the share of device evaluation by block, for one microsecond of the high-range full-load case at tt (doc/convergence.rst). With ctrl as event cells the divider takes 33%, the drivers 23%, the pump 19%, the comparator 16% and the precharge 9%. With ctrl on its 247 transistors, ctrl alone takes 42%.
