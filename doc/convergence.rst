@@ -287,27 +287,31 @@ own devices, which move its delays by picoseconds.
 the regulation bench as ``signoff/mosdub.toml`` runs it and with ctrl on
 transistors everywhere (``sweeps/ctrl_events.toml``), at every corner at
 1.1 V and 1.4 V, and at tt and 1.1 V over two mismatch samples as well,
-and compares every figure with the limits of the study above. It was run
-once on 2026-12-26 on the working tree over commit 4bc96b5, with the
-benches of this release and the divider of v0.3, three runs side by side.
-Every figure was within its limit, and the trim code was the same in every
-run.
+and compares every figure with the limits of the study above.
+
+It was first run on 2026-12-26 on the working tree over commit 4bc96b5,
+with the divider of v0.3 and the step window of v0.3, and every figure was
+within its limit. It was run again on the design of commit 9b0f60d, in
+three parts beside other runs: tt and ss_cold at 1.1 V and tt at 1.4 V
+first, whose remaining runs were stopped to free the machine for the
+closing CI run, then ``-corners ff_hot``, then ``-corners ss_cold
+-supplies 1.4``. Every figure of the runs that finished lay within its limit. The table covers them.
 
 ==============================  ======  ================================  ==========================
 Figure                          Limit   Largest change, events less       Where
                                         transistors
 ==============================  ======  ================================  ==========================
-Mean of a case                  0.5 mV  -0.36 mV (1.8028 V, 1.8032 V)     ss_cold, 1.4 V, high range
-                                                                          with no load
-Trimmed error                   0.5 mV  -0.36 mV                          ss_cold, 1.4 V
-Untrimmed error at trim         0.5 mV  +0.28 mV                          tt
-Ripple at 150 uA                1 mV    +0.03 mV                          tt, 1.4 V
+Mean of a case                  0.5 mV  -0.20 mV (1.79799 V, 1.79819 V)   ss_cold, 1.1 V, high range
+                                                                          at 150 uA
+Trimmed error                   0.5 mV  +0.20 mV                          ss_cold, 1.1 V
+Untrimmed error at trim         0.5 mV  -0.055 mV                         ff_hot
+Ripple at 150 uA                1 mV    -0.01 mV                          tt and ff_hot, 1.4 V
 Trim code                       none    0                                 every run
 ==============================  ======  ================================  ==========================
 
-Every other mean moved by 0.11 mV or less. The runs with ctrl as event
-cells took 240 s to 464 s each against 567 s to 1,003 s on transistors, on
-a machine running eight to ten simulations at once.
+In the complete pairs of this run, the regulation bench took 234 s to 411 s
+of ngspice time a run with ctrl as event cells and 431 s to 754 s with ctrl
+on transistors, 1.7 to 1.9 times as long.
 
 No-load mean against a full-length run
 --------------------------------------

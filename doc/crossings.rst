@@ -8,6 +8,36 @@ crossing corners pair them the other way. Each block's shortest bench is run
 once at every crossing, outside CI, before the corners count as closed. This
 page gives the results of that run.
 
+The check was run again for this release on 2026-12-26, on the design of
+commit 9b0f60d, with ``tclsh scripts/crossings.tcl -jobs 2`` beside other
+studies. Its 22 runs took 446 s, every run finished, and every row was met
+at every crossing, the trim rows over mismatch among them. The section
+"Results for v0.4" gives its rows and its trim figures. The later sections
+keep the figures of the run on v0.3 (2026-12-25), whose comparator, drivers,
+precharge and pump are the same circuits. The new run's full figures are in
+build/crossings/summary.txt after a run.
+
+Results for v0.4
+----------------
+
+=====================  ===============  ===========  ==========  ===================  ===================
+Row                    Limit            ss_cold_1v4  ff_hot_1v1  ss_res_low_cap_high  ff_res_high_cap_low
+=====================  ===============  ===========  ==========  ===================  ===================
+trim_step              at most 8 mV     7.90 mV      7.90 mV     7.90 mV              7.90 mV
+trim_span              at least 120 mV  122.2 mV     122.1 mV    122.0 mV             122.2 mV
+trim_step_mismatch     at most 8 mV     7.92 mV      7.92 mV     7.92 mV              7.92 mV
+trim_span_mismatch     at least 120 mV  121.7 mV     121.7 mV    121.6 mV             121.7 mV
+comparator_low_supply  reads as pump    yes          yes         yes                  yes
+backward_charge        at most 1%       0.045%       0.691%      0.827%               0.020%
+pump_current (1.1 V)   at least 165 uA  231.0 uA     293.2 uA    276.2 uA             238.2 uA
+=====================  ===============  ===========  ==========  ===================  ===================
+
+Over the nominal run and the eight mismatch samples at each crossing, the
+steps lay between 7.83 mV and 7.92 mV and the smaller span between
+121.6 mV and 122.3 mV. The backward charge now integrates each core switch
+by its direction, and is largest at ss_res_low_cap_high, at 0.83% through
+the output switch of segment B's first side.
+
 Corners
 -------
 
@@ -57,10 +87,10 @@ bench with ``--at vdd=1.4`` at the two 1.4 V crossings (``pump_1v4``). The
 whole-regulator benches (function, regulation, quiescent and startup) are not
 run at the crossings.
 
-Results
--------
+Results for v0.3
+----------------
 
-All figures come from one run of ``tclsh scripts/crossings.tcl -jobs 1``,
+All figures below come from one run of ``tclsh scripts/crossings.tcl -jobs 1`` on v0.3,
 which took 1119 s of wall time beside a CI run. Every run finished, every row
 was met at every crossing, and no block stopped working. The drivers bench was
 then run once more at each crossing (``signoff sim sweeps/crossings.toml

@@ -411,7 +411,7 @@ otherwise, and each names its run.
        bodies split between VOUT and ground so that the tap follows VOUT
        (doc/failures/trim-mismatch.rst, divider-tap-tail.rst).
      - trim_step_mismatch and trim_span_mismatch, locked, over eight
-       samples in CI. The clean-clone CI run of commit 6830977 gave steps of
+       samples in CI. The closing CI run, of commit 9b0f60d, gave steps of
        7.85 mV to 7.92 mV on every sample and spans of 121.8 mV or more,
        and 7.87 mV to 7.90 mV and 122.1 mV or more at the three corners
        (doc/records/ci.md).
@@ -509,8 +509,9 @@ otherwise, and each names its run.
        Newton iterations. The start-up stress row reads 1.4 V instead of
        repeating the slow corner's 1.1 V run. The trim bench interpolates
        10 mV sweeps, and the model bench runs its transistor case at tt
-       only. The closing CI run took 28.5 minutes, over the 25 minutes
-       kept as the bound, so this finding stays open.
+       only. The clean-clone CI runs of commits 6830977 and 9b0f60d took
+       28.5 and 33.2 minutes, over the 25 minutes kept as the bound, so
+       this finding stays open.
      - The README's CPU table from the closing clean-clone CI run, ``make
        profile``, ``make convergence`` (250 ps against 125 ps) and ``make
        ctrl-events-check`` (doc/convergence.rst).
