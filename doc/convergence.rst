@@ -295,7 +295,10 @@ within its limit. It was run again on the design of commit 9b0f60d, in
 three parts beside other runs: tt and ss_cold at 1.1 V and tt at 1.4 V
 first, whose remaining runs were stopped to free the machine for the
 closing CI run, then ``-corners ff_hot``, then ``-corners ss_cold
--supplies 1.4``. Every figure of the runs that finished lay within its limit. The table covers them.
+-supplies 1.4``. Together they cover every corner at 1.1 V and 1.4 V and
+the two samples. Every figure lay within its limit, and the trim code was
+the same in every run. At ss_cold and 1.4 V the full-length no-load run
+gave 1.80611 V with ctrl as event cells and on transistors alike.
 
 ==============================  ======  ================================  ==========================
 Figure                          Limit   Largest change, events less       Where
@@ -309,9 +312,10 @@ Ripple at 150 uA                1 mV    -0.01 mV                          tt and
 Trim code                       none    0                                 every run
 ==============================  ======  ================================  ==========================
 
-In the complete pairs of this run, the regulation bench took 234 s to 411 s
-of ngspice time a run with ctrl as event cells and 431 s to 754 s with ctrl
-on transistors, 1.7 to 1.9 times as long.
+Leaving out the full-length no-load run at ss_cold and 1.4 V, the
+regulation bench took 234 s to 411 s of ngspice time a run with ctrl as
+event cells and 431 s to 754 s with ctrl on transistors, 1.7 to 1.9 times
+as long.
 
 No-load mean against a full-length run
 --------------------------------------
