@@ -29,8 +29,8 @@ level, and a packet comes only when the load has drawn the output below it.
 You can read the operation in detail in the README.
 
 The divider is a string of 242 equal units of res_high_po_1p41 and one
-adjust resistor, about 8.5 Mohm, which draws 0.21 uA from VOUT in every
-mode. Each trim code moves
+adjust resistor, 7.4 Mohm to 8.5 Mohm with the code, which draws at most
+0.24 uA from VOUT in every mode. Each trim code moves
 its tap by one unit, through five switches on every path, so a step's
 spread over mismatch is that of one unit.
 
@@ -419,7 +419,7 @@ samples it ran from 0.49 mV to 41.3 mV, with codes -2 to +5
 (doc/records/ci.md).
 
 The v0.3 figures differ from v0.4 mainly through the divider, which trims
-one unit a code and draws 0.21 uA where v0.3's drew 1 uA, and through the
+one unit a code and draws at most 0.24 uA where v0.3's drew 1 uA, and through the
 held segment, which now starts latched as in a real part. The v0.3
 quiescent figure came from a run under a 20 uA pull and the v0.3 ripple
 from five or more packet intervals, so neither is taken under its row's

@@ -43,20 +43,6 @@ foreach range $ranges {
 }
 set results [pool::run $runs $commands $jobs {apply {{text} {puts "noload_check: $text"}}}]
 
-# Read the CPU time of a run
-proc cpu_seconds {name} {
-    set seconds 0.0
-    foreach log [glob -nocomplain build/noload/$name/spec/*/*/command.log] {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        foreach {match value} [regexp -all -inline {took ([0-9.]+) s} $text] {
-            set seconds [expr {$seconds + $value}]
-        }
-    }
-    return [format %.0f $seconds]
-}
-
 # Print the table
 set names {short_mean_v long_mean_v difference_mv input_ua intervals interval_us}
 set failed 0
@@ -66,10 +52,7 @@ foreach name $runs {
     lassign [split $name _] range
     regexp {^[a-z]+_(.+)_([0-9.]+)$} $name -> corner vdd
     lassign [dict get $results $name] status output
-    set figures [dict create]
-    foreach {match figure value} [regexp -all -inline {([A-Za-z_]+)\s*=\s*([-+0-9.eE]+)} $output] {
-        dict set figures $figure $value
-    }
+    set figures [pool::figures $output]
     set missing [lmap figure $names {if {[dict exists $figures $figure]} continue; set figure}]
     if {$status || [llength $missing]} {
         puts $output
@@ -83,7 +66,7 @@ foreach name $runs {
         set failed 1
     }
     lappend lines [format "%-5s %-8s %4s %10.5f %10.5f %10.2f %9.3f %9d %11.2f %9s %7s" $range $corner $vdd \
-        {*}[lmap figure $names {dict get $figures $figure}] [cpu_seconds $name] $verdict]
+        {*}[lmap figure $names {dict get $figures $figure}] [pool::ngspice_seconds build/noload/$name] $verdict]
 }
 file mkdir build/noload
 set channel [open build/noload/table.txt w]

@@ -36,25 +36,6 @@ foreach corner $corners {
 }
 set results [pool::run $runs $commands $jobs {apply {{text} {puts "noload_current: $text"}}}]
 
-# Read the CPU time of a run
-# The bench prints the time of each ngspice run in its command.log.
-proc cpu_seconds {name} {
-    set logs [glob -nocomplain build/noload_current/$name/spec/*/*/command.log]
-    if {[llength $logs] == 0} {
-        return ""
-    }
-    set seconds 0.0
-    foreach log $logs {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        foreach {match value} [regexp -all -inline {took ([0-9.]+) s} $text] {
-            set seconds [expr {$seconds + $value}]
-        }
-    }
-    return [format %.0f $seconds]
-}
-
 # Print the table
 set names {input_ua vin_domain_ua vout_domain_ua core_ua intervals}
 set failed 0
@@ -63,10 +44,7 @@ foreach corner $corners {
     foreach temperature $temperatures {
         set name ${corner}_$temperature
         lassign [dict get $results $name] status output
-        set figures [dict create]
-        foreach {match figure value} [regexp -all -inline {([A-Za-z_]+)\s*=\s*([-+0-9.eE]+)} $output] {
-            dict set figures $figure $value
-        }
+        set figures [pool::figures $output]
         set missing [lmap figure $names {if {[dict exists $figures $figure]} continue; set figure}]
         if {$status || [llength $missing]} {
             puts $output
@@ -76,7 +54,7 @@ foreach corner $corners {
             continue
         }
         lappend lines [format "%-8s %5s %10.3f %10.3f %10.3f %10.3f %9d %8s" $corner $temperature \
-            {*}[lmap figure $names {dict get $figures $figure}] [cpu_seconds $name]]
+            {*}[lmap figure $names {dict get $figures $figure}] [pool::ngspice_seconds build/noload_current/$name]]
     }
 }
 file mkdir build/noload_current

@@ -56,3 +56,27 @@ proc pool::collect {channel} {
         set [namespace current]::finished 1
     }
 }
+
+# Sum the ngspice seconds of a signoff sim folder
+# Each bench prints "took N s" for every ngspice run in its command.log.
+proc pool::ngspice_seconds {folder} {
+    set seconds 0.0
+    foreach log [glob -nocomplain [file join $folder spec * * command.log]] {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        foreach {match value} [regexp -all -inline {took ([0-9.]+) s} $text] {
+            set seconds [expr {$seconds + $value}]
+        }
+    }
+    return [format %.0f $seconds]
+}
+
+# Read the figures that a run printed as NAME = NUMBER
+proc pool::figures {text} {
+    set figures [dict create]
+    foreach {match figure value} [regexp -all -inline {([A-Za-z_]+)\s*=\s*([-+0-9.eE]+)} $text] {
+        dict set figures $figure $value
+    }
+    return $figures
+}

@@ -9,15 +9,23 @@ source [file join [file dirname [info script]] schematic.tcl]
 
 # Sizes
 # One unit is res_high_po_1p41 by 150 um, 34.9 kohm at tt.
+# 212 um2 gives 0.145% sigma a unit, under the 0.25% that a step needs
 set unit_length 150
+# Puts Rtop near 152 units at mid-code, so the threshold centres on 1.800 V
 set fixed_count 135
+# Trims the centre with the 2.4 kohm of the five closed switches at tt
 set adjust_length 207
+# Near 460 ohm a switch; wider gates push the trim taps at a step
 set switch_width 4
 set switch_fingers 2
+# MIM sides of TAP to VOUT (1.82 pF) and TAP to GND (3.64 pF) in um
 set top_side 30.03
 set bottom_side 42.525
+# One bank unit, 8.5 fF, the ratio's change for one code
 set bank_side 1.91
+# Twice as many small units on GND as on VOUT at code 0
 set spare_count 14
+# Share of VOUT wells that the trim units give up for the tree's gates
 set tree_allowance 0.02
 
 # Place a res_high_po_1p41 instance or bus of instances

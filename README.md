@@ -56,7 +56,7 @@ The control logic is 247 transistors of sky130_fd_sc_hd cells (4 dfrtp, 3 dfxtp 
 
 ## Trim
 
-mosdub_divider is a string of 242 units of res_high_po_1p41, each 1.41 um by 150 um, and one adjust resistor of 207 um (about 8.5 Mohm, 0.21 uA at 1.8 V). From VOUT down it holds 135 fixed units, a 207 um adjust resistor, the 31 units of the trim string and 76 lower units to ground. A five-level tree of 4 um NMOS switches picks one of the 32 taps of the trim string, so every code moves the tap by exactly one unit, through five switches on every path. The units' bodies sit on VOUT or on ground in proportion to the voltage along the string, and a MIM bank that follows the code couples the tap to VOUT, so the tap follows a packet within a decision.
+mosdub_divider is a string of 242 units of res_high_po_1p41, each 1.41 um by 150 um, and one adjust resistor of 207 um, 7.4 Mohm to 8.5 Mohm with the code, so it draws at most 0.24 uA at 1.8 V. From VOUT down it holds 135 fixed units, a 207 um adjust resistor, the 31 units of the trim string and 76 lower units to ground. A five-level tree of 4 um NMOS switches picks one of the 32 taps of the trim string, so every code moves the tap by exactly one unit, through five switches on every path. The units' bodies sit on VOUT or on ground in proportion to the voltage along the string, and a MIM bank that follows the code couples the tap to VOUT, so the tap follows a packet within a decision.
 
 Trim each part once at 1.2 V, 27 C, 150 uA and RANGE high. Measure the mean output with TRIM at 0, and run `tclsh tools/trim.tcl VOLTS`, which prints the code to program. It computes round((1.800 V - output) / 7.895 mV) and clamps it to -16 to 15, with a warning beyond the span. It fails, with a message and a non-zero exit, on an output that the clamped code would leave more than 40 mV from 1.800 V, and on an input that is not one plain number between 1.1 V and 2.8 V. The regulation and startup benches trim each corner and each mismatch sample with the same script.
 
@@ -118,7 +118,7 @@ This release moved the figures below. The v0.3 figures come from the clean-clone
 | trim_step_mismatch, worst sample | tt | 8.11 mV to 8.51 mV (review of v0.3, not in CI) | 7.92 mV | The divider trims one unit a code |
 | trim_span_mismatch, worst sample | tt | 116.1 mV (review of v0.3, not in CI) | 121.8 mV | The divider trims one unit a code |
 | trim_step | tt, ss_cold, ff_hot | 7.92, 7.93, 7.90 mV | 7.90, 7.90, 7.90 mV | The new divider |
-| quiescent | tt | 6.91 uA, with a 20 uA pull and held segments at the symmetric point | 4.679 uA | No load and no pull, latched start, and a string of 8.5 Mohm |
+| quiescent | tt | 6.91 uA, with a 20 uA pull and held segments at the symmetric point | 4.679 uA | No load and no pull, latched start, and a string of 7.4 Mohm to 8.5 Mohm |
 | function_corners | tt, ss_cold, ff_hot | 13.46, 11.38, 17.25 mV | 11.45, 9.097, 16.18 mV | The new divider's ratio and the latched start |
 | vout_trimmed at 1.4 V | tt, ss_cold, ff_hot | 7.51, 5.04, 9.39 mV | 6.584, 6.107, 8.355 mV | The new divider and the latched start, and at ss_cold the full-length no-load run |
 | vout_trimmed_mismatch, worst | tt | 11.69 mV | 9.551 mV | The new divider and the latched start |
