@@ -117,11 +117,26 @@ unit: all
 	@echo "compare the pump with the sizing tool"
 	@tclsh scripts/sizing_check.tcl
 
+# Run every configuration
+# The pump's configuration takes about a minute, mostly on one core, so it
+# runs beside the regulator's and prints its log when both have ended.
 signoff: all
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(filter-out signoff/mosdub.toml,$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, beside the regulator, into build/logs/$$name.log"; \
+		signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	echo "signoff run signoff/mosdub.toml"; \
+	signoff run signoff/mosdub.toml || status=1; \
+	for entry in $$pids; do \
+		name=$${entry#*:}; \
+		wait $${entry%%:*} || status=1; \
+		echo "signoff run signoff/$$name.toml"; \
+		cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 # Run the regulation bench at typical, at each supply that its rows read
 regulation: all

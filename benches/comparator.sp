@@ -45,6 +45,10 @@ ctick_wire tick 0 10f
 * Comparator
 xdut vout_comparator vin 0 tap vref tick above valid mosdub_comparator
 
+* Step window over the strobes (scripts/step_window.tcl)
+.include build/step_window.spice
+xwindow comparator_window
+
 * Loads: one flip-flop input on each output
 xload_above_p above_load above vin vin sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1
 + ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.45 nrs=0.45
@@ -69,12 +73,15 @@ save v(cell) v(vout) v(tap) v(vref) v(tick) v(above) v(valid) v(xdut.side_above)
 
 * Keep the step under the regeneration time constant of the StrongARM
 * Gear integration with longer steps damps the unstable mode, so near the
-* threshold the latch splits late or the wrong way.
-tran 0.5n 8.1u 0 50p
+* threshold the latch splits late or the wrong way. The step window's
+* corners hold the step under 50 ps wherever the bench reads a node or the
+* latch resolves, and the rest of each period takes steps of up to 1 ns.
+tran 0.5n 8.1u 0 1n
 
 * Define crossing and sampling helpers
 * A crossing is the first saved point past the level, so it is exact to the
-* 50 ps step. A missing crossing returns a time after the run.
+* step, under 50 ps in the window. A missing crossing returns a time after
+* the run.
 define rise_after(sig, level, start) vecmin(time + 1 * ((sig le level) or (time le start)))
 define fall_after(sig, level, start) vecmin(time + 1 * ((sig ge level) or (time le start)))
 define value_at(sig, at) mean(sig * ((time ge at) and (time le at + 0.2n))) / mean((time ge at) and (time le at + 0.2n))

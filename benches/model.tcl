@@ -68,14 +68,22 @@ set low_values [blocks::read_values $text {pmos_a_ohm nmos_a_ohm pmos_b_ohm nmos
 # Run the comparator block
 # The comparator bench is run as it stands, with this corner's models and
 # netlist, and its offset is the middle of its rising and falling trips.
-set channel [open [file join $bench::root benches comparator.sp] r]
-set comparator [split [read $channel] \n]
-close $channel
-set lines [list [lindex $comparator 0] ".include [bench::setting HEADER]" ".include [bench::setting NETLIST]" \
-    {*}[lrange $comparator 1 end]]
-set text [run_deck model_comparator $lines]
-set offset [expr {1e-3 * [dict get [blocks::read_values $text offset_mv] offset_mv]}]
-dict set parameters OFFSET_V $offset
+# The headroom case holds VREF at 1.0 V, where the tap sits near 0.61 V
+# and every decision pumps whatever the offset, so -headroom leaves the
+# comparator run out and keeps the model's typical offset.
+set headroom_only [expr {"-headroom" in $argv}]
+if {$headroom_only} {
+    bench::say "the headroom case pumps on every decision, so the comparator run is left out"
+} else {
+    set channel [open [file join $bench::root benches comparator.sp] r]
+    set comparator [split [read $channel] \n]
+    close $channel
+    set lines [list [lindex $comparator 0] ".include [bench::setting HEADER]" ".include [bench::setting NETLIST]" \
+        {*}[lrange $comparator 1 end]]
+    set text [run_deck model_comparator $lines]
+    set offset [expr {1e-3 * [dict get [blocks::read_values $text offset_mv] offset_mv]}]
+    dict set parameters OFFSET_V $offset
+}
 
 # Write the parameters
 set channel [open [file join $folder model_parameters.txt] w]
@@ -85,8 +93,12 @@ dict for {name value} $parameters {
 close $channel
 
 # Run the model
+# The steady case needs the comparator's offset, so -headroom runs the
+# headroom case alone.
 bench::say "running the model"
-set model [model::run $parameters steady [dict create vin $vdd load 150e-6 range 1 code 0 vstart $output_level] $folder]
+if {!$headroom_only} {
+    set model [model::run $parameters steady [dict create vin $vdd load 150e-6 range 1 code 0 vstart $output_level] $folder]
+}
 set low_parameters [dict merge $parameters [dict create \
     PMOS_A_OHM [dict get $low_values pmos_a_ohm] NMOS_A_OHM [dict get $low_values nmos_a_ohm] \
     PMOS_B_OHM [dict get $low_values pmos_b_ohm] NMOS_B_OHM [dict get $low_values nmos_b_ohm]]]
@@ -98,8 +110,8 @@ set headroom [model::run $low_parameters headroom [dict create vin 1.1 vref 1.0 
 # model_agreement reads it, at tt, so other corners leave it out unless the
 # bench runs with -agreement (the records outside CI). With -headroom the
 # bench gives the model's figures alone, for model_headroom.
-set efficiency [dict get $model efficiency_pct]
-if {"-headroom" ni $argv && ([bench::setting CORNER] eq "tt" || "-agreement" in $argv)} {
+if {!$headroom_only && ([bench::setting CORNER] eq "tt" || "-agreement" in $argv)} {
+    set efficiency [dict get $model efficiency_pct]
     set options [dict merge [bench::step_options] [dict create vin $vdd range 1 load 150e-6 pull 0 \
         vstart $output_level stop 4u code 0 saves [bench::case_saves]]]
     set figures [bench::case_figures [bench::run model_transistor $options] 150e-6]
@@ -108,14 +120,19 @@ if {"-headroom" ni $argv && ([bench::setting CORNER] eq "tt" || "-agreement" in 
     measure::figure efficiency_transistor_pct $transistor
     measure::figure mean_transistor_v [dict get $figures mean] %.5f
     measure::figure share_transistor [dict get $figures share]
+} elseif {$headroom_only} {
+    bench::say "the headroom bench gives the model's figures alone, so the transistor case is left out"
 } else {
     bench::say "no row reads the transistor case at [bench::setting CORNER], so it is left out"
 }
 
 # Print the figures
-measure::figure efficiency_model_pct $efficiency
-measure::figure mean_model_v [dict get $model mean_v] %.5f
-measure::figure share_model [dict get $model share]
+if {!$headroom_only} {
+    measure::figure efficiency_model_pct [dict get $model efficiency_pct]
+    measure::figure mean_model_v [dict get $model mean_v] %.5f
+    measure::figure share_model [dict get $model share]
+    measure::figure offset_mv [expr {1e3 * [dict get $parameters OFFSET_V]}]
+}
 measure::figure pump_current_ua [dict get $headroom current_ua]
 foreach name {PMOS_A_OHM NMOS_A_OHM PMOS_B_OHM NMOS_B_OHM} {
     measure::figure [string tolower $name] [dict get $parameters $name]
@@ -124,4 +141,3 @@ measure::figure fly_a_pf [expr {1e12 * [dict get $parameters FLY_A_F]}]
 measure::figure fly_b_pf [expr {1e12 * [dict get $parameters FLY_B_F]}]
 measure::figure top_ratio_pct [expr {100 * [dict get $parameters TOP_RATIO]}]
 measure::figure bottom_ratio_pct [expr {100 * [dict get $parameters BOTTOM_RATIO]}]
-measure::figure offset_mv [expr {1e3 * $offset}]

@@ -23,17 +23,6 @@ set lengths {
     low {4.5e-6 5.5e-6}
 }
 
-# Keep the rows of a table up to a time
-proc cut {table stop} {
-    set times [measure::column $table time]
-    set last [lsearch -sorted -real -bisect $times $stop]
-    set result [dict create]
-    dict for {name values} $table {
-        dict set result $name [lrange $values 0 $last]
-    }
-    return $result
-}
-
 set records [lsort [concat \
     [glob -nocomplain [file join $folder * * trim_code0.txt]] \
     [glob -nocomplain [file join $folder * * *_high_full.txt]] \
@@ -55,7 +44,7 @@ foreach record $records {
         [expr {1e6 * $end}] [dict get $whole mean]]
     foreach length [dict get $lengths $range] {
         if {$length >= $end} continue
-        if {[catch {bench::case_figures [cut $table $length] $load} short]} {
+        if {[catch {bench::case_figures [measure::cut $table $length] $load} short]} {
             append line [format "  %.1f us failed" [expr {1e6 * $length}]]
             dict set worst $range,$length failed
             continue

@@ -47,6 +47,11 @@ test read-table-headless {a table without names fails} -body {
     measure::read_table [file join $::cases table_headless.txt]
 } -returnCodes error -result [list measure: [file join $::cases table_headless.txt] has no header line]
 
+test cut-table {a cut keeps every column up to the time} -body {
+    set table [measure::cut [measure::read_table [file join $::cases table_good.txt]] 1.5e-9]
+    list [measure::column $table time] [measure::column $table v(vout)]
+} -result {{0 1e-9} {1.79 1.8}}
+
 test column-missing {an absent column fails} -body {
     measure::column [dict create time {0 1}] v(vout)
 } -returnCodes error -match glob -result {measure: no column 'v(vout)'*}

@@ -55,6 +55,19 @@ proc measure::column {table name} {
     return [dict get $table $name]
 }
 
+# Keep the rows of a table up to a time
+# A transient run is causal, so the rows up to a time are what a run
+# stopped there gives.
+proc measure::cut {table stop} {
+    set times [column $table time]
+    set last [lsearch -sorted -real -bisect $times $stop]
+    set result [dict create]
+    dict for {name values} $table {
+        dict set result $name [lrange $values 0 $last]
+    }
+    return $result
+}
+
 # Times where a signal crosses a level
 # Direction is rise, fall or both. Each time is interpolated linearly.
 proc measure::crossings {times values level {direction both}} {
