@@ -198,6 +198,92 @@ Every cut but the low range at 5.5 us moves a figure beyond the limits of
 the study above, and that one uses 0.35 mV of the 0.5 mV. The cases keep
 their lengths.
 
+A trial clean-clone CI run of the working tree on 2026-12-26 had the
+low-range full-load case cut to 5.5 us where only its mean is read. By the
+times of its cases, the cut saves about 4% of the CPU of CI. Together with
+the 0.29 mV that halving the step control moved a mean at ss_cold, it
+would have left a mean's total move near the limit, so it was taken out
+again.
+
+Length of the short no-load cases
+---------------------------------
+
+``tclsh scripts/noload_length.tcl FOLDER`` cuts every short no-load record
+that a sign-off run left a few decisions after its first, second and third
+packet from regulation, as a case stopped by a flip counter would end, and
+prints how far the no-load mean moves. On the 50 records of the trial run
+above, a cut after the first packet moved a mean by up to 0.34 mV (tt,
+1.1 V, mismatch sample 2, high range), and a cut after the second by up to
+0.27 mV (tt, 1.4 V, sample 5, low range). A run of the regulation bench at
+tt and 1.1 V with the high-range case stopped 360 ns after its first packet
+took 36 s for that case against 45 s, because the decisions before the
+first packet are the cheapest part of the case. The cut would have saved
+about 2% of the CPU of CI for most of the 0.5 mV of a mean, so the cases
+keep their 3.5 us.
+
+Tolerances and the longest step
+-------------------------------
+
+Each of these ran one microsecond of the high-range full-load case at tt
+and 1.2 V with ctrl as event cells (the deck of ``make profile``), six
+runs side by side on 2026-12-26, and is counted in ngspice's own
+iterations and time points.
+
+==========================  ==========  ========  ========
+Setting                     Iterations  Accepted  Rejected
+==========================  ==========  ========  ========
+As signed off               15,311      3,583     788
+abstol 1e-10                15,451      3,587     825
+abstol 1e-9                 15,332      3,581     804
+vntol 1e-5                  14,930      3,588     792
+itl4 30                     15,311      3,583     788
+Longest step 2 ns           15,274      3,250     835
+Longest step 5 ns           14,951      3,064     853
+chgtol 3e-14                12,503      2,921     478
+chgtol 1e-13                9,532       2,388     210
+chgtol 3e-13                7,862       2,156     106
+==========================  ==========  ========  ========
+
+Only the charge tolerance moves the count, because it sets the truncation
+error allowed on the small nodes of the latches and flip-flops. With
+chgtol 1e-13 for every simulation, ``signoff sim`` of the function bench at
+ff_hot gave two late flips in its high-range full-load case and two in its
+low-range one (late_flips must be 0), the regulation bench at tt and 1.4 V
+gave a trimmed error of 6.152 mV against 6.584 mV in the clean-clone CI run
+of commit 9b0f60d, and the function bench at tt an untrimmed error of
+11.16 mV against 11.45 mV. The tolerances stay as they are.
+
+Comparator bench
+----------------
+
+The comparator bench held every step under 50 ps for its whole 8.1 us.
+It now holds its steps under 50 ps by a step window (scripts/step_window.tcl)
+over the stretches of each strobe period in which it reads a node or the
+latch resolves, from TICK's rise to 11 ns after it and around each reading,
+and lets the rest of the period take steps of up to 1 ns. ``signoff sim
+signoff/mosdub.toml comparator`` at each corner, three runs side by side on
+2026-12-26 on the design of commit 2166e20, took 75 s to 80 s a run. Each
+cell gives the figure of the bench as run in the trial CI run above, with
+every step under 50 ps, and then with the window.
+
+==================  ==================  ==================  ==================
+Figure              tt                  ss_cold             ff_hot
+==================  ==================  ==================  ==================
+Offset              0.791, 0.786 mV     0.789, 0.782 mV     0.888, 0.885 mV
+Hysteresis          0.001, 0.001 mV     0.001, 0.002 mV     0.001, 0.000 mV
+Resolve time        2.413, 2.474 ns     4.113, 4.085 ns     1.608, 1.631 ns
+Split time          1.882, 1.913 ns     3.279, 3.273 ns     1.195, 1.200 ns
+Unresolved strobes  0, 0                0, 0                0, 0
+Supply current      0.931, 0.937 uA     0.963, 0.971 uA     0.994, 1.002 uA
+Starved reads pump  1, 1                1, 1                1, 1
+==================  ==================  ==================  ==================
+
+Each trip is read between two strobes 0.1 mV apart, and the offsets moved
+by under 7 uV. The times moved by up to 61 ps, within the two steps that
+bracket a crossing in the two runs.
+The model bench reads the offset at tt, and its agreement with the
+transistors went from 1.344 points to 1.342 points.
+
 Records outside CI
 ------------------
 

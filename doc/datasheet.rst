@@ -112,7 +112,7 @@ figure at each corner. The corners are tt (1.2 V, 27 C), ss_cold (1.1 V,
 supply unless the row names one. Each figure names the run that made it:
 
 - **v0.4, extracted** figures come from the closing clean-clone CI run of
-  this release, of commit 9b0f60d (``.ci/run``, ``signoff run
+  this release, of commit 2166e20 (``.ci/run``, ``signoff run
   signoff/mosdub.toml``), recorded in doc/records/ci.md, with the pump simulated from its extracted layout,
   capacitance only, and every other block from its schematic.
 - **v0.3, extracted** figures come from the clean-clone CI run of commit
@@ -535,7 +535,7 @@ Trim each part once, at 1.2 V, 27 C, 150 uA and RANGE high:
 The trim span is at least 120 mV each side at every corner and the step
 at most 8 mV (the rows trim_span and trim_step). The regulation bench trims
 each corner and each mismatch sample with this script. Over the eight
-mismatch samples of the CI run of commit 9b0f60d the untrimmed errors were
+mismatch samples of the CI run of commit 2166e20 the untrimmed errors were
 0.49 mV to 41.3 mV and the codes -2 to +5, and every step between codes
 lay between 7.85 mV and 7.92 mV. The model of v0.3 trimmed a part for
 every code and held each within 10.4 mV over supply, range and load
@@ -556,7 +556,7 @@ the switch off, so a re-enable costs the output nothing.
 
 From a discharged output with no load in the high range at 1.1 V, the
 output reaches 1.75 V in 8.938 us at tt, 13.94 us at ss_cold and 7.534 us
-at ff_hot after EN (startup row, extracted, CI run of commit 9b0f60d). The
+at ff_hot after EN (startup row, extracted, CI run of commit 2166e20). The
 largest voltage across a core device through the start-up and a re-enable
 at 1.4 V is 1.546 V at ff_hot, against the kit's 1.95 V. The precharge switch draws its charge from the cell's
 pin capacitor in a peak of up to 199 mA at ff_hot and 1.4 V (74 mA at tt,

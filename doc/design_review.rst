@@ -411,7 +411,7 @@ otherwise, and each names its run.
        bodies split between VOUT and ground so that the tap follows VOUT
        (doc/failures/trim-mismatch.rst, divider-tap-tail.rst).
      - trim_step_mismatch and trim_span_mismatch, locked, over eight
-       samples in CI. The closing CI run, of commit 9b0f60d, gave steps of
+       samples in CI. The closing CI run, of commit 2166e20, gave steps of
        7.85 mV to 7.92 mV on every sample and spans of 121.8 mV or more,
        and 7.87 mV to 7.90 mV and 122.1 mV or more at the three corners
        (doc/records/ci.md).
@@ -509,12 +509,21 @@ otherwise, and each names its run.
        Newton iterations. The start-up stress row reads 1.4 V instead of
        repeating the slow corner's 1.1 V run. The trim bench interpolates
        10 mV sweeps, and the model bench runs its transistor case at tt
-       only. The clean-clone CI runs of commits 6830977 and 9b0f60d took
-       28.5 and 33.2 minutes, over the 25 minutes kept as the bound, so
-       this finding stays open.
+       only. The headroom bench runs only the block runs and the model case
+       that its row reads, which took the planted faults from 267 s to
+       11 s, the comparator bench holds its short steps only where it reads
+       or resolves, and the pump's configuration runs beside the
+       regulator's. The clean-clone CI runs of commits 6830977, 9b0f60d and
+       2166e20 took 28.5, 33.2 and 39.8 minutes. The last did less work
+       than the second, on a machine that ran the unchanged benches 1.1 to
+       1.8 times as long. Each is over the 25 minutes kept as the bound, so
+       this finding stays open. A looser charge tolerance, a longer
+       largest step and shorter cases were measured and not taken, because
+       each moved figures toward or beyond the convergence limits.
      - The README's CPU table from the closing clean-clone CI run, ``make
-       profile``, ``make convergence`` (250 ps against 125 ps) and ``make
-       ctrl-events-check`` (doc/convergence.rst).
+       profile``, ``make convergence`` (250 ps against 125 ps), ``make
+       ctrl-events-check``, and the studies of tolerances and case lengths
+       (doc/convergence.rst).
    * - P1
      - With 0.5% units a step of 7.93 mV fails its window 3.8% of the
        time.
