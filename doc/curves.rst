@@ -17,9 +17,8 @@ four at a time. ``make plots`` runs ``scripts/plots.tcl``, which reads those
 folders and writes the pictures into doc/. It stops with a message when a
 record is missing, garbled or short.
 
-Every run on this page was made once on 2026-12-25, on the circuits of
-commit 6bb3d4c, which commit e7789e3 leaves unchanged, at the nominal
-sample (``--samples 0``, so no mismatch). Every
+Every run on this page was made once on 2026-12-26, on the circuits of
+commit 1bc6e82, at the nominal sample (``--samples 0``, so no mismatch). Every
 regulator run trims its part first at 1.2 V and 27 C from one untrimmed
 run, and holds that code. The code was -1 at every corner and every supply.
 
@@ -42,35 +41,34 @@ at 1.2 V at every corner.
 The table comes from ``signoff sim sweeps/datasheet.toml load_sweep_high
 --corner C --samples 0 --out build/datasheet/load_sweep_high_C`` and the
 same with load_sweep_low, for C of tt, ss_cold and ff_hot, run on
-2026-12-25 on the schematic with the extracted pump.
+2026-12-26 on the schematic with the extracted pump.
 
 =====  =======  =============  ==================  =================
 Range  Load     tt, 1.2 V      ss_cold, 1.1 V      ff_hot, 1.4 V
 =====  =======  =============  ==================  =================
-High   150 uA   71.82 %        76.91 %             61.56 %
-High   100 uA   71.07 %        76.46 %             60.54 %
-High   50 uA    69.10 %        74.52 %             57.81 %
-Low    20 uA    62.82 %        68.85 %             51.16 %
-Low    10 uA    55.04 %        61.46 %             42.76 %
-Low    5 uA     44.32 %        50.39 %             32.53 %
+High   150 uA   72.06 %        77.37 %             61.76 %
+High   100 uA   71.59 %        77.02 %             60.78 %
+High   50 uA    70.01 %        75.57 %             58.24 %
+Low    20 uA    65.79 %        71.35 %             50.67 %
+Low    10 uA    59.79 %        65.29 %             42.37 %
+Low    5 uA     50.60 %        55.88 %             32.35 %
 =====  =======  =============  ==================  =================
 
-The low range falls to 32.53% at 5 uA at ff_hot. The specification's
+The low range falls to 32.35% at 5 uA at ff_hot. The specification's
 low-range efficiency row is at 20 uA and 1.2 V, so no row applies at 5 uA.
 
 Each case's window held the packet intervals below, from the same runs.
-The fewest were three, at 5 uA in the low range and 50 uA in the high range
-at ff_hot.
+The fewest were three, at 50 uA in the high range at ff_hot.
 
 =====  =======  ====  =======  ======
 Range  Load     tt    ss_cold  ff_hot
 =====  =======  ====  =======  ======
-High   150 uA   10    17       5
+High   150 uA   9     14       4
 High   100 uA   8     14       4
-High   50 uA    6     11       3
-Low    20 uA    13    23       7
-Low    10 uA    7     13       4
-Low    5 uA     7     11       3
+High   50 uA    7     12       3
+Low    20 uA    14    25       8
+Low    10 uA    8     14       5
+Low    5 uA     6     12       4
 =====  =======  ====  =======  ======
 
 Mean output
@@ -83,31 +81,31 @@ The means against load come from the same runs as the efficiency table.
 =====  =======  ===========  ===============  ==============
 Range  Load     tt, 1.2 V    ss_cold, 1.1 V   ff_hot, 1.4 V
 =====  =======  ===========  ===============  ==============
-High   150 uA   1.79866 V    1.79653 V        1.80262 V
-High   100 uA   1.79954 V    1.79738 V        1.80355 V
-High   50 uA    1.80067 V    1.79858 V        1.80476 V
-Low    20 uA    1.79720 V    1.79689 V        1.79785 V
-Low    10 uA    1.79740 V    1.79710 V        1.79813 V
-Low    5 uA     1.79753 V    1.79724 V        1.79825 V
+High   150 uA   1.80015 V    1.79819 V        1.80485 V
+High   100 uA   1.80137 V    1.79882 V        1.80569 V
+High   50 uA    1.80253 V    1.79999 V        1.80730 V
+Low    20 uA    1.79895 V    1.79835 V        1.80008 V
+Low    10 uA    1.79919 V    1.79862 V        1.80033 V
+Low    5 uA     1.79931 V    1.79878 V        1.80051 V
 =====  =======  ===========  ===============  ==============
 
 The means against input are at tt, in the high range, at 150 uA. The
 1.1 V, 1.3 V and 1.4 V points come from ``signoff sim sweeps/datasheet.toml
 input_sweep --corner tt --at vdd=V --samples 0 --out
-build/datasheet/input_sweep_tt_1vX``, run on 2026-12-25 on the schematic
+build/datasheet/input_sweep_tt_1vX``, run on 2026-12-26 on the schematic
 with the extracted pump. The 1.2 V point was not run on its own. It is the
 150 uA case of load_sweep_high at tt, whose supply is 1.2 V.
 
 =====  ==========  ==========  ==================
 Input  Mean        Efficiency  Packet intervals
 =====  ==========  ==========  ==================
-1.1 V  1.79703 V   77.15 %     15
-1.2 V  1.79866 V   71.82 %     10
-1.3 V  1.80009 V   66.81 %     7
-1.4 V  1.80097 V   62.29 %     6
+1.1 V  1.79885 V   77.66 %     13
+1.2 V  1.80015 V   72.06 %     9
+1.3 V  1.80220 V   66.94 %     7
+1.4 V  1.80216 V   62.40 %     5
 =====  ==========  ==========  ==================
 
-Over every point on this page the trimmed mean stays within 4.8 mV of
+Over every point on this page the trimmed mean stays within 7.3 mV of
 1.80 V, against the specification's 40 mV.
 
 Trim
@@ -118,45 +116,45 @@ Trim
 The trim bench (``benches/trim.sp``) holds the output at a DC level, sweeps
 it, and gives for each code the output at which the divider's tap equals the
 0.6 V reference. The table comes from ``signoff sim signoff/mosdub.toml trim
---corner C --samples 0 --out build/datasheet/trim_C``, run on 2026-12-25 on
+--corner C --samples 0 --out build/datasheet/trim_C``, run on 2026-12-26 on
 the divider's schematic. The pump and the comparator are not in this bench.
-The three corners differ by at most 0.47 mV at any code.
+The three corners differ by at most 0.17 mV at any code.
 
 =====  ========  ========  ========
 Code   tt        ss_cold   ff_hot
 =====  ========  ========  ========
--16    1.6776 V  1.6776 V  1.6777 V
--15    1.6855 V  1.6855 V  1.6855 V
--14    1.6934 V  1.6934 V  1.6934 V
--13    1.7013 V  1.7013 V  1.7013 V
--12    1.7092 V  1.7092 V  1.7092 V
--11    1.7171 V  1.7171 V  1.7170 V
--10    1.7250 V  1.7250 V  1.7249 V
--9     1.7329 V  1.7329 V  1.7328 V
--8     1.7408 V  1.7408 V  1.7406 V
--7     1.7487 V  1.7487 V  1.7485 V
--6     1.7566 V  1.7566 V  1.7564 V
--5     1.7645 V  1.7645 V  1.7643 V
--4     1.7724 V  1.7724 V  1.7722 V
--3     1.7803 V  1.7803 V  1.7801 V
--2     1.7881 V  1.7882 V  1.7880 V
--1     1.7960 V  1.7960 V  1.7959 V
-0      1.8040 V  1.8040 V  1.8035 V
-1      1.8119 V  1.8119 V  1.8114 V
-2      1.8197 V  1.8198 V  1.8193 V
-3      1.8276 V  1.8276 V  1.8272 V
-4      1.8355 V  1.8356 V  1.8351 V
-5      1.8434 V  1.8434 V  1.8430 V
-6      1.8513 V  1.8513 V  1.8509 V
-7      1.8592 V  1.8592 V  1.8588 V
-8      1.8671 V  1.8671 V  1.8667 V
-9      1.8750 V  1.8750 V  1.8746 V
-10     1.8829 V  1.8829 V  1.8825 V
-11     1.8908 V  1.8908 V  1.8903 V
-12     1.8987 V  1.8987 V  1.8982 V
-13     1.9066 V  1.9066 V  1.9061 V
-14     1.9145 V  1.9145 V  1.9140 V
-15     1.9224 V  1.9224 V  1.9219 V
+-16    1.6777 V  1.6778 V  1.6779 V
+-15    1.6856 V  1.6857 V  1.6857 V
+-14    1.6935 V  1.6936 V  1.6936 V
+-13    1.7014 V  1.7014 V  1.7015 V
+-12    1.7093 V  1.7093 V  1.7094 V
+-11    1.7171 V  1.7172 V  1.7173 V
+-10    1.7250 V  1.7251 V  1.7252 V
+-9     1.7329 V  1.7330 V  1.7330 V
+-8     1.7408 V  1.7409 V  1.7409 V
+-7     1.7487 V  1.7487 V  1.7488 V
+-6     1.7566 V  1.7566 V  1.7567 V
+-5     1.7645 V  1.7645 V  1.7646 V
+-4     1.7723 V  1.7724 V  1.7725 V
+-3     1.7802 V  1.7803 V  1.7804 V
+-2     1.7881 V  1.7882 V  1.7883 V
+-1     1.7960 V  1.7960 V  1.7962 V
+0      1.8039 V  1.8039 V  1.8040 V
+1      1.8118 V  1.8118 V  1.8119 V
+2      1.8197 V  1.8197 V  1.8198 V
+3      1.8276 V  1.8276 V  1.8277 V
+4      1.8355 V  1.8355 V  1.8356 V
+5      1.8434 V  1.8434 V  1.8435 V
+6      1.8512 V  1.8513 V  1.8514 V
+7      1.8591 V  1.8592 V  1.8593 V
+8      1.8670 V  1.8671 V  1.8672 V
+9      1.8749 V  1.8750 V  1.8751 V
+10     1.8828 V  1.8828 V  1.8830 V
+11     1.8907 V  1.8907 V  1.8909 V
+12     1.8986 V  1.8986 V  1.8988 V
+13     1.9065 V  1.9065 V  1.9067 V
+14     1.9144 V  1.9144 V  1.9145 V
+15     1.9223 V  1.9223 V  1.9224 V
 =====  ========  ========  ========
 
 Start-up
@@ -167,7 +165,7 @@ Start-up
 The start-up curves are the discharged case of the startup bench, at 1.1 V
 in the high range with no load, from
 ``signoff sim signoff/mosdub.toml startup --corner C --at vdd=1.1
---samples 0 --out build/datasheet/startup_C``, run on 2026-12-25 on the
+--samples 0 --out build/datasheet/startup_C``, run on 2026-12-26 on the
 schematic with the extracted pump. Time runs from EN. The bench stops once
 the output passes 1.76 V, so the curves end there and do not show the
 output settling at 1.8 V.
@@ -175,9 +173,9 @@ output settling at 1.8 V.
 =======  ======================  ===========================  ===============
 Corner   Time from EN to 1.75 V  Output as PRECHARGE falls    End of record
 =======  ======================  ===========================  ===============
-tt       8.94 us                 1.062 V                      9.13 us
-ss_cold  13.95 us                0.520 V                      14.15 us
-ff_hot   7.54 us                 1.094 V                      7.70 us
+tt       8.94 us                 1.062 V                      9.12 us
+ss_cold  13.94 us                0.520 V                      14.14 us
+ff_hot   7.53 us                 1.094 V                      7.68 us
 =======  ======================  ===========================  ===============
 
 Ripple spectrum
@@ -187,7 +185,7 @@ Ripple spectrum
 
 The ripple spectrum is not from transistors. It comes from the real-number
 model at tt, 1.2 V and 150 uA in the high range, sampled every 20 ns for
-1.31 ms, which ``make model-records`` wrote on 2026-12-25 as
+1.31 ms, which ``make model-records`` wrote on 2026-12-26 as
 build/model/records/spectrum_tt.csv, a table of frequency in Hz and
 amplitude in dBV. The plot reads that file as it stands, and the section
 Output spectrum of the document Real-number model describes the run. The
@@ -198,11 +196,11 @@ tests/cases/spectrum_garbled.csv and tests/cases/spectrum_falling.csv.
 ==========  ==========  =========
 Frequency   Amplitude   Amplitude
 ==========  ==========  =========
-3.051 MHz   -52.45 dBV  2.385 mV
-846.1 kHz   -59.86 dBV  1.016 mV
-3.898 MHz   -60.29 dBV  0.967 mV
-6.949 MHz   -61.79 dBV  0.814 mV
-2.205 MHz   -62.89 dBV  0.717 mV
-6.103 MHz   -65.68 dBV  0.520 mV
-9.9998 MHz  -66.00 dBV  0.501 mV
+3.047 MHz   -51.98 dBV  2.518 mV
+3.905 MHz   -59.97 dBV  1.004 mV
+858.3 kHz   -60.17 dBV  0.981 mV
+6.953 MHz   -62.15 dBV  0.781 mV
+2.189 MHz   -63.92 dBV  0.637 mV
+6.094 MHz   -64.87 dBV  0.571 mV
+9.9998 MHz  -66.04 dBV  0.499 mV
 ==========  ==========  =========

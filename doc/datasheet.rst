@@ -465,23 +465,22 @@ ngspice has no periodic noise analysis, and the comparator is a clocked
 latch, so the noise of the trip level is an estimate. ``make noise`` runs
 ``benches/noise.sp`` at each corner: a .noise analysis of the divider and
 the reference's 10 kohm source impedance with the comparator idle as their
-load, integrated to 1 GHz, because each strobe samples the whole band. It
-gives 78 uV rms across the comparator's inputs at every corner, or 231 uV
-rms (tt), 234 uV rms (ss_cold) and 232 uV rms (ff_hot) referred to the
-output, on the schematic. The StrongARM's own noise during regeneration is
-not in the estimate. Against the trim step of 7.9 mV and a ripple of about
+load, integrated to 1 GHz, because each strobe samples the whole band.
+Run on 2026-12-26 on the design of commit 1bc6e82, it gives 62 uV rms
+across the comparator's inputs at every corner, or 186 uV rms (tt),
+189 uV rms (ss_cold) and 187 uV rms (ff_hot) referred to the output, on
+the schematic. v0.3's divider gave 78 uV rms and 231 uV rms to 234 uV
+rms. The StrongARM's own noise during regeneration is not in the
+estimate. Against the trim step of 7.9 mV and a ripple of about
 10 mV, this noise only dithers the moment at which a packet fires.
 
 Curves
 ------
 
 The curves are made by ``make plots`` (``scripts/plots.tcl``) from the
-records of ``make curves`` and ``make model-records``. doc/curves.rst gives
-the numbers behind them and names the runs. Those records were made on
-v0.3 and not again for this release, so the curves show v0.3's circuits.
-The trim curve in particular shows v0.3's divider, whose binary bits moved
-up to 31 units a code. This release's divider moves one unit a code, with
-steps of 7.85 mV to 7.92 mV at every corner and sample of the CI run.
+records of ``make curves`` and ``make model-records``, both made again on
+2026-12-26 on the circuits of this release. doc/curves.rst gives the
+numbers behind them and names the runs.
 
 Efficiency against load, trimmed, at each corner's own supply (schematic
 with the extracted pump). The efficiency falls at light load, where the
@@ -491,14 +490,14 @@ Use the low range below 20 uA.
 .. image:: efficiency.png
 
 Mean output against load and against input (schematic with the extracted
-pump). Over the whole load and input range the mean moves by less than
-9 mV at any corner.
+pump). Over the whole load and input range the mean stays within 7.3 mV of
+1.800 V at every corner.
 
 .. image:: output.png
 
 Output threshold of every trim code, from the DC thresholds of the trim
 deck at each corner (schematic). The three corners differ by at most
-0.47 mV at any code.
+0.17 mV at any code.
 
 .. image:: trim.png
 
@@ -511,7 +510,7 @@ runs on every decision until the output reaches its trip level.
 Output spectrum at tt, 1.2 V and 150 uA in the high range, over 1.31 ms of
 the real-number model. The tones come from the packet pattern, which the
 load sets, and not from the clock alone. The largest lay at 3.05 MHz
-(2.4 mV) at tt and at 1.63 MHz (5.1 mV) at ff_hot and 1.4 V. A line at
+(2.5 mV) at tt and at 1.63 MHz (5.5 mV) at ff_hot and 1.4 V. A line at
 10 MHz (0.5 mV) comes from the TICKD rate (doc/model.rst).
 
 .. image:: spectrum.png

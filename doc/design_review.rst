@@ -537,3 +537,26 @@ otherwise, and each names its run.
      - No-load budget
      - The string is 7.2 Mohm or more and draws at most 0.25 uA at 1.8 V.
      - quiescent row.
+
+Found while recording v0.4
+--------------------------
+
+Making the records outside CI again for this release turned up one more
+fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - No.
+     - Failing case
+     - Row at risk
+     - Fix
+     - Test or run
+   * - W1
+     - The model kept v0.3's divider unit of 7.93 kohm, so its string drew
+       about 1 uA against the circuit's 0.23 uA, and ``make model-records``
+       gave no-load intervals within 1% of v0.3's.
+     - model_agreement, and the model's no-load records
+     - The model takes the unit of 34.9 kohm (doc/failures/model-divider-unit.rst).
+     - ``make model-records`` (doc/model.rst) and model_agreement in CI.

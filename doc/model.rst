@@ -63,7 +63,7 @@ netlists as every other bench. Nothing is fitted.
 
 The design values in the model are the 4.7 nF output capacitor, the
 divider's 76 units below the tap and 152.5 above it at code 0, its unit of
-7.93 kohm, the 1.3 V below which the comparator cannot resolve, and the
+34.9 kohm, the 1.3 V below which the comparator cannot resolve, and the
 timing of TICK and TICKD. The model leaves out the quiescent currents of
 the comparator, the drivers and the logic, the backward charge at a plate
 flip, the threshold of the output switches at start-up and the ESR of the
@@ -85,8 +85,10 @@ The ``model`` bench runs the model and the transistors on the same case,
 150 uA in the high range with code 0 from 1.80 V, and prints the difference
 in efficiency as ``model.agreement_pp``. The row ``model_agreement`` holds
 it to 3 points at typical and 1.2 V. The table comes from ``make
-model-records`` on 2026-12-25, which ran the bench at each corner's own
-supply with the pump extracted and the other blocks from their schematics.
+model-records`` on 2026-12-26, on the design of commit 1bc6e82 with the
+model's divider unit mended (doc/failures/model-divider-unit.rst), which
+ran the bench at each corner's own supply with the pump extracted and the
+other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -105,37 +107,36 @@ supply with the pump extracted and the other blocks from their schematics.
      - 655, 164 ohm
      - 16.76, 67.03 pF
      - 1.08%, 0.98%
-     - 0.06 mV
-     - 73.63%
-     - 71.94%
+     - 0.79 mV
+     - 74.09%
+     - 72.37%
      - 293.6 uA
    * - ss_cold, 1.1 V
      - 1437, 359 ohm
      - 523, 131 ohm
      - 14.96, 59.84 pF
      - 1.20%, 1.10%
-     - 0.01 mV
-     - 79.38%
-     - 77.05%
-     - 261.0 uA
+     - 0.78 mV
+     - 79.87%
+     - 77.63%
+     - 261.1 uA
    * - ff_hot, 1.4 V
      - 1924, 481 ohm
      - 1880, 470 ohm
      - 18.64, 74.58 pF
      - 0.96%, 0.88%
-     - 0.05 mV
-     - 63.72%
-     - 61.87%
+     - 0.89 mV
+     - 64.13%
+     - 61.98%
      - 327.3 uA
 
-The model reads 1.7 to 2.3 points high, and its mean output agrees with the
-transistors within 0.3 mV at every corner. The difference is about the
+The model reads 1.7 to 2.2 points high. The difference is about the
 quiescent current that the model leaves out. The model's current into
 1.84 V at 1.1 V reads 11% to 13% above the extracted pump's own row
 (pump_current), because the model has no threshold in its output switches.
 The project's own row ``model_headroom`` holds that current to at least
 180 uA, the budget of the plan, so that a pump drawn with too little
-capacitance fails (the planted fault ``pump_narrow_capacitors``).
+capacitance fails (the planted fault ``pump_capacitor_slip``).
 
 Records
 -------
@@ -143,7 +144,7 @@ Records
 ``make model-records`` runs ``scripts/model_records.tcl``. It runs the
 ``model`` bench at the three corners, reads the parameters that each run
 wrote, and runs the model for the records below. Every figure in this
-section comes from the model, from that run on 2026-12-25
+section comes from the model, from that run on 2026-12-26
 (build/model/records/).
 
 No-load packet interval
@@ -151,7 +152,7 @@ No-load packet interval
 
 With no load a packet comes only when the divider has drawn the output
 down to the trip level, so the interval is too long for a transistor case.
-The model ran 400 us of each case at code 0 and the corner's own supply.
+The model ran 1,600 us of each case at code 0 and the corner's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -163,41 +164,40 @@ The model ran 400 us of each case at code 0 and the corner's own supply.
      - Lift of one packet
    * - tt, 1.2 V
      - high
-     - 49.5 us
-     - 1.80926 V
+     - 216.6 us
+     - 1.81144 V
      - 10.3 mV
    * - tt, 1.2 V
      - low
-     - 9.9 us
-     - 1.80515 V
+     - 43.4 us
+     - 1.80735 V
      - 2.1 mV
    * - ss_cold, 1.1 V
      - high
-     - 29.1 us
-     - 1.80700 V
-     - 6.1 mV
+     - 127.0 us
+     - 1.80931 V
+     - 6.0 mV
    * - ss_cold, 1.1 V
      - low
-     - 5.8 us
-     - 1.80458 V
+     - 25.4 us
+     - 1.80691 V
      - 1.2 mV
    * - ff_hot, 1.4 V
      - high
-     - 92.4 us
-     - 1.81371 V
+     - 405.0 us
+     - 1.81621 V
      - 19.2 mV
    * - ff_hot, 1.4 V
      - low
-     - 18.6 us
-     - 1.80604 V
+     - 81.4 us
+     - 1.80856 V
      - 3.9 mV
 
 The model leaves out the comparator's current from VOUT, so these
-intervals are upper bounds. The high-range mean at tt, 9.3 mV above
-1.800 V, agrees with the 60 us transistor run of ``make noload-check``
-(doc/convergence.rst), and lies about 4 mV below the mean that the short
-no-load cases of the benches give, so the no-load error rows read
-pessimistically by that much.
+intervals are upper bounds. The high-range mean at tt, 11.4 mV above
+1.800 V, lies within 0.01 mV of the short no-load case of the function
+bench at tt (1.81145 V, CI run of commit 2166e20). With the divider of this
+release the intervals are about 4.4 times those of v0.3.
 
 Output spectrum
 ~~~~~~~~~~~~~~~
@@ -213,11 +213,11 @@ in the clock, plus a line at 10 MHz from the TICKD rate.
    * - Corner
      - Largest tones (frequency, amplitude)
    * - tt, 1.2 V
-     - 3.051 MHz 2.39 mV, 846 kHz 1.02 mV, 3.898 MHz 0.97 mV,
-       6.949 MHz 0.81 mV, 2.205 MHz 0.72 mV, 10.000 MHz 0.50 mV
+     - 3.047 MHz 2.52 mV, 3.906 MHz 1.00 mV, 858 kHz 0.98 mV,
+       6.953 MHz 0.78 mV, 2.189 MHz 0.64 mV, 10.000 MHz 0.50 mV
    * - ff_hot, 1.4 V
-     - 1.631 MHz 5.13 mV, 3.263 MHz 1.92 mV, 211 kHz 1.00 mV,
-       3.474 MHz 0.97 mV, 1.843 MHz 0.93 mV, 4.894 MHz 0.89 mV
+     - 1.627 MHz 5.48 mV, 3.255 MHz 2.02 mV, 1.864 MHz 0.97 mV,
+       237 kHz 0.97 mV, 4.882 MHz 0.85 mV, 3.491 MHz 0.85 mV
 
 doc/spectrum.png plots the spectrum at tt.
 
@@ -238,136 +238,136 @@ load. The switch resistances are those of the block runs at 1.2 V.
      - Worst trimmed error
      - Worst case
    * - -16
-     - 1.9254 V
-     - -10.40 mV
+     - 1.9253 V
+     - -10.42 mV
      - 1.1 V, low range, full load
    * - -15
-     - 1.9175 V
-     - -9.36 mV
+     - 1.9174 V
+     - -9.39 mV
      - 1.1 V, low range, full load
    * - -14
      - 1.9096 V
-     - -8.38 mV
+     - -8.40 mV
      - 1.1 V, low range, full load
    * - -13
-     - 1.9018 V
-     - -7.48 mV
+     - 1.9021 V
+     - -7.50 mV
      - 1.1 V, low range, full load
    * - -12
      - 1.8940 V
-     - -6.64 mV
+     - -6.66 mV
      - 1.1 V, low range, full load
    * - -11
      - 1.8862 V
-     - -5.88 mV
+     - -5.89 mV
      - 1.1 V, low range, full load
    * - -10
      - 1.8783 V
-     - -5.18 mV
+     - -5.21 mV
      - 1.1 V, low range, full load
    * - -9
-     - 1.8705 V
-     - -4.56 mV
+     - 1.8704 V
+     - -4.58 mV
      - 1.1 V, low range, full load
    * - -8
-     - 1.8627 V
-     - +4.42 mV
+     - 1.8624 V
+     - +4.41 mV
      - 1.4 V, high range, no load
    * - -7
-     - 1.8554 V
-     - +4.91 mV
+     - 1.8550 V
+     - +4.89 mV
      - 1.4 V, high range, no load
    * - -6
      - 1.8471 V
-     - +5.33 mV
+     - +5.31 mV
      - 1.4 V, high range, no load
    * - -5
-     - 1.8393 V
-     - +5.67 mV
+     - 1.8392 V
+     - +5.66 mV
      - 1.4 V, high range, no load
    * - -4
      - 1.8314 V
-     - +5.95 mV
+     - +5.94 mV
      - 1.4 V, high range, no load
    * - -3
-     - 1.8236 V
-     - +6.17 mV
+     - 1.8235 V
+     - +6.15 mV
      - 1.4 V, high range, no load
    * - -2
-     - 1.8158 V
-     - +6.31 mV
+     - 1.8157 V
+     - +6.30 mV
      - 1.4 V, high range, no load
    * - -1
      - 1.8079 V
-     - +6.39 mV
+     - +6.37 mV
      - 1.4 V, high range, no load
    * - 0
-     - 1.8001 V
-     - +6.40 mV
+     - 1.7997 V
+     - +6.38 mV
      - 1.4 V, high range, no load
    * - 1
-     - 1.7924 V
-     - +6.33 mV
+     - 1.7923 V
+     - +6.32 mV
      - 1.4 V, high range, no load
    * - 2
      - 1.7845 V
-     - +6.21 mV
+     - +6.19 mV
      - 1.4 V, high range, no load
    * - 3
      - 1.7766 V
-     - +6.01 mV
+     - +5.99 mV
      - 1.4 V, high range, no load
    * - 4
-     - 1.7687 V
-     - +5.74 mV
+     - 1.7689 V
+     - +5.72 mV
      - 1.4 V, high range, no load
    * - 5
-     - 1.7610 V
-     - +5.40 mV
+     - 1.7609 V
+     - +5.39 mV
      - 1.4 V, high range, no load
    * - 6
-     - 1.7532 V
-     - +5.00 mV
+     - 1.7531 V
+     - +4.99 mV
      - 1.4 V, high range, no load
    * - 7
      - 1.7453 V
-     - +4.53 mV
+     - +4.51 mV
      - 1.4 V, high range, no load
    * - 8
-     - 1.7376 V
-     - -4.43 mV
+     - 1.7375 V
+     - -4.45 mV
      - 1.1 V, low range, full load
    * - 9
      - 1.7296 V
-     - -5.05 mV
+     - -5.06 mV
      - 1.1 V, low range, full load
    * - 10
-     - 1.7219 V
-     - -5.73 mV
+     - 1.7218 V
+     - -5.75 mV
      - 1.1 V, low range, full load
    * - 11
-     - 1.7141 V
-     - -6.48 mV
+     - 1.7140 V
+     - -6.49 mV
      - 1.1 V, low range, full load
    * - 12
-     - 1.7063 V
-     - -7.30 mV
+     - 1.7062 V
+     - -7.32 mV
      - 1.1 V, low range, full load
    * - 13
-     - 1.6983 V
-     - -8.19 mV
+     - 1.6984 V
+     - -8.21 mV
      - 1.1 V, low range, full load
    * - 14
-     - 1.6905 V
-     - -9.15 mV
+     - 1.6903 V
+     - -9.19 mV
      - 1.1 V, low range, full load
    * - 15
      - 1.6825 V
-     - -10.18 mV
+     - -10.19 mV
      - 1.1 V, low range, full load
 
 Every part was trimmed to the code that it called for, and the largest
-trimmed error over all 32 codes is 10.40 mV, against the
+trimmed error over all 32 codes is 10.42 mV, against the
 specification's 40 mV. The error grows towards both ends of the span,
 because a part that needs an end code has a comparator offset of up to
 42 mV, which the divider scales with the code. That is far beyond the

@@ -61,13 +61,14 @@ module mosdub_analog #(
     // The ESR of the output capacitor drops 0.1 ohm times the packet
     // current, under 0.1 mV, and is left out. The divider has 76 units
     // below the tap and 152.5 above it at code 0, so the thresholds of codes
-    // -1 and 0 straddle 1.800 V. The comparator resolves only from about
+    // -1 and 0 straddle 1.800 V. A unit is res_high_po_1p41 by 150 um,
+    // 34.9 kohm at tt, so the string draws about 0.23 uA at code 0. The comparator resolves only from about
     // 1.3 V on VOUT. The precharge path is the cell's 10 ohm and about as
     // much in the switch, and the detector trips a few tens of millivolts
     // below VIN. TICK is 7.7 ns wide and TICKD follows it by 14.5 ns, as
     // drawn in the drivers.
     localparam real OUTPUT_F = 4.7e-9;
-    localparam real UNIT_OHM = 7.93e3;
+    localparam real UNIT_OHM = 34.9e3;
     localparam real UNITS_BELOW = 76.0;
     localparam real UNITS_ABOVE = 152.5;
     localparam real VALID_MIN_V = 1.3;

@@ -112,8 +112,10 @@ record ""
 }
 
 # Record the no-load packet interval
-# The model draws only the divider's 1 uA with no load, and leaves out the
-# comparator's current from VOUT, so its intervals are upper bounds.
+# The model draws only the divider's 0.23 uA with no load, and leaves out
+# the comparator's current from VOUT, so its intervals are upper bounds.
+# The high range at ff_hot and 1.4 V takes about 400 us a packet, so the
+# window holds 1,600 us.
 if {"noload" in $sections} {
 record "No-load packet interval and mean output, code 0, at each corner's own supply"
 record [format "%-8s %-6s %12s %10s %10s" corner range interval_us mean_v ripple_mv]
@@ -122,7 +124,7 @@ foreach corner $corners {
         set name [expr {$range ? "high" : "low"}]
         say "no load, $name range, $corner"
         set figures [model::run [dict get $parameters $corner] steady [dict create vin [dict get $supplies $corner] \
-            load 0 range $range settle_us 50 window_us 400 tag _noload_${corner}_$name] $folder]
+            load 0 range $range settle_us 50 window_us 1600 tag _noload_${corner}_$name] $folder]
         record [format "%-8s %-6s %12.2f %10.5f %10.2f" $corner $name [dict get $figures interval_us] \
             [dict get $figures mean_v] [dict get $figures ripple_mv]]
     }
@@ -206,7 +208,9 @@ record ""
 # trimmed error at 1.1 V and 1.4 V, the ripple at 150 uA and 1.4 V, and
 # the efficiencies at 1.2 V. The start-up runs from 0 V at 1.1 V with no
 # load. The model has no threshold in its output switches, so its start-up
-# is optimistic.
+# is optimistic. A no-load case at ff_hot and 1.4 V takes about 400 us a
+# packet, so its window holds 1,600 us. The codes above run at tt, whose
+# packets come within about 220 us, and keep 400 us.
 if {"rows" in $sections} {
 record "Rows of the specification from the model at each corner"
 record [format "%-8s %5s %12s %12s %10s %10s %10s %10s" corner code error_1v1_mv error_1v4_mv ripple_mv eff_high eff_low startup_us]
@@ -218,7 +222,7 @@ foreach corner $corners {
     set errors {}
     foreach vin {1.1 1.4} {
         set worst 0.0
-        foreach {range load window} {1 150e-6 20 1 0 400 0 20e-6 40 0 0 400} {
+        foreach {range load window} {1 150e-6 20 1 0 1600 0 20e-6 40 0 0 1600} {
             set figures [model::run $part steady [dict create vin $vin load $load range $range code $code \
                 settle_us 10 window_us $window tag _rows] $folder]
             set error [expr {1e3 * ([dict get $figures mean_v] - 1.800)}]
