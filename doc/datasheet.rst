@@ -112,7 +112,7 @@ figure at each corner. The corners are tt (1.2 V, 27 C), ss_cold (1.1 V,
 supply unless the row names one. Each figure names the run that made it:
 
 - **v0.4, extracted** figures come from the closing clean-clone CI run of
-  this release, of commit 2166e20 (``.ci/run``, ``signoff run
+  this release, of commit 94b0fba (``.ci/run``, ``signoff run
   signoff/mosdub.toml``), recorded in doc/records/ci.md, with the pump simulated from its extracted layout,
   capacitance only, and every other block from its schematic.
 - **v0.3, extracted** figures come from the clean-clone CI run of commit
@@ -120,18 +120,19 @@ supply unless the row names one. Each figure names the run that made it:
   changes: the divider that trims one unit a code, held segments started
   latched, the quiescent bench with no load and no pull, the ripple over at
   least 20 packet intervals and the backward charge by direction.
-- **Schematic (v0.3)** figures come from ``make schematic-records`` on
-  2026-12-25, with every block from its schematic, the pump included, on
-  the design of v0.3.
-- **Model (v0.3)** figures come from ``make model-records`` on 2026-12-25,
-  the real-number model with the parameters of each corner's block runs
-  (doc/model.rst), on the design of v0.3.
+- **Schematic** figures come from ``make schematic-records`` on
+  2026-12-26, with every block from its schematic, the pump included, on
+  the design of commit 1bc6e82.
+- **Model** figures come from ``make model-records`` on 2026-12-26, the
+  real-number model with the parameters of each corner's block runs
+  (doc/model.rst), on the design of commit 1bc6e82 with the model's
+  divider unit mended (commit 94b0fba).
 
-The v0.4 figures come from the step control that ``make convergence``
-shows converged (doc/convergence.rst). The v0.3 schematic and model
-records used the step control of v0.3, and ``make fine-records`` showed
-them converged except the schematic trimmed error at tt and 1.1 V, whose
-run with the step control halved stopped with "Timestep too small".
+The v0.4 extracted figures come from the step control that ``make
+convergence`` shows converged (doc/convergence.rst). The schematic
+records use the same step control, but ``make fine-records``, which
+repeats them with the step control halved, was last run on v0.3, so this
+release's schematic figures are not shown converged.
 
 A trimmed figure is the worst of the four cases (each range, at full load
 and with no load) with the code held. The code is chosen at the corner's
@@ -146,8 +147,8 @@ process, 1.2 V and 27 C.
      - Corner
      - v0.4, extracted
      - v0.3, extracted
-     - Schematic (v0.3)
-     - Model (v0.3)
+     - Schematic
+     - Model
    * - function_typical, untrimmed mean error at typical, both ranges, no load and full load
      - at most 40 mV
      - tt
@@ -181,22 +182,22 @@ process, 1.2 V and 27 C.
      - tt
      - 1.750, 6.584 mV
      - 4.57, 7.51 mV
-     - 4.29 (not shown converged), 7.15 mV
-     - 3.47, 4.95 mV
+     - 1.741, 6.449 mV
+     - 1.85, 7.12 mV
    * -
      -
      - ss_cold
      - 2.008, 6.107 mV
      - 3.47, 5.04 mV
-     - 3.39, 4.77 mV
-     - 3.67, 3.89 mV
+     - 1.827, 5.806 mV
+     - 1.47, 6.19 mV
    * -
      -
      - ff_hot
      - 2.637, 8.355 mV
      - 5.18, 9.39 mV
-     - 3.41, 8.96 mV
-     - 3.45, 5.89 mV
+     - 2.546, 8.411 mV
+     - 2.53, 8.38 mV
    * - vout_trimmed_mismatch, worst of eight samples, each trimmed, at 1.1 V and 1.4 V
      - at most 40 mV
      - tt
@@ -209,71 +210,71 @@ process, 1.2 V and 27 C.
      - tt
      - 11.22 mV
      - 11.48 mV
-     - 13.22 mV
-     - 17.36 mV
+     - 13.25 mV
+     - 17.40 mV
    * -
      -
      - ss_cold
      - 11.56 mV
      - 11.01 mV
-     - 8.61 mV
-     - 15.89 mV
+     - 11.40 mV
+     - 15.90 mV
    * -
      -
      - ff_hot
      - 15.86 mV
      - 15.64 mV
-     - 15.07 mV
-     - 18.20 mV
+     - 15.25 mV
+     - 18.07 mV
    * - efficiency_high, 150 uA, high range, 1.2 V
      - at least 50%
      - tt
      - 72.06%
      - 71.82%
-     - 73.10%
-     - 73.34%
+     - 73.35%
+     - 73.79%
    * -
      -
      - ss_cold
      - 71.87%
      - 71.50%
-     - 72.95%
-     - 73.18%
+     - 73.35%
+     - 73.64%
    * -
      -
      - ff_hot
      - 71.57%
      - 71.08%
-     - 72.19%
-     - 73.46%
+     - 72.64%
+     - 73.93%
    * - efficiency_low, 20 uA, low range, 1.2 V
      - at least 45%
      - tt
      - 65.79%
      - 62.82%
-     - 63.81%
-     - 70.27%
+     - 66.72%
+     - 73.01%
    * -
      -
      - ss_cold
      - 66.03%
      - 64.06%
-     - 64.99%
-     - 70.13%
+     - 67.13%
+     - 72.87%
    * -
      -
      - ff_hot
      - 60.86%
      - 52.42%
-     - 53.09%
-     - 70.37%
+     - 61.78%
+     - 73.14%
    * - efficiency_stretch, 150 uA, high range, 1.2 V (stretch)
      - at least 62%
      - tt
      - 72.06%
      - 71.82%
-     - 73.10%
-     - 73.34%
+     - 73.35%
+     - 73.79%
    * - quiescent, no-load input current, low range, 1.2 V
      - at most 10 uA
      - tt
@@ -286,21 +287,21 @@ process, 1.2 V and 27 C.
      - tt
      - 8.938 us
      - 8.94 us
-     - 9.04 us
+     - 9.035 us
      - 6.23 us
    * -
      -
      - ss_cold
      - 13.94 us
      - 13.95 us
-     - 14.04 us
-     - 6.86 us
+     - 14.03 us
+     - 6.85 us
    * -
      -
      - ff_hot
      - 7.534 us
      - 7.54 us
-     - 7.65 us
+     - 7.639 us
      - 6.23 us
    * - trim_step, largest step between adjacent codes
      - at most 8 mV
@@ -361,7 +362,7 @@ process, 1.2 V and 27 C.
    * - model_agreement, model against transistors, efficiency at 150 uA, 1.2 V
      - at most 3 points
      - tt
-     - 1.34 points
+     - 1.72 points
      - 1.70 points
      - not run
      - against the extracted pump
@@ -408,9 +409,10 @@ sit in the model column, because the model closes the loop of the logic
 bench, and the flow figures in the extracted columns, because they come
 from the routed layout. The schematic runs cover the regulation and
 startup benches only, and the model gives no quiescent current, because it
-leaves out the idle currents. The model's low-range efficiency reads about
-7 points high for that reason, and its start-up is fast because its output
-switches have no threshold (doc/model.rst).
+leaves out the idle currents. The model's low-range efficiency reads 7
+points high at tt and ss_cold and 12 points at ff_hot for that reason, and
+its start-up is fast because its output switches have no threshold
+(doc/model.rst).
 
 The untrimmed error at the trim condition was 8.218 mV, 7.544 mV and
 9.019 mV in v0.4 at tt, ss_cold and ff_hot, each trimmed with code -1,
@@ -534,10 +536,10 @@ Trim each part once, at 1.2 V, 27 C, 150 uA and RANGE high:
 The trim span is at least 120 mV each side at every corner and the step
 at most 8 mV (the rows trim_span and trim_step). The regulation bench trims
 each corner and each mismatch sample with this script. Over the eight
-mismatch samples of the CI run of commit 2166e20 the untrimmed errors were
+mismatch samples of the CI run of commit 94b0fba the untrimmed errors were
 0.49 mV to 41.3 mV and the codes -2 to +5, and every step between codes
-lay between 7.85 mV and 7.92 mV. The model of v0.3 trimmed a part for
-every code and held each within 10.4 mV over supply, range and load
+lay between 7.85 mV and 7.92 mV. The model of this release trimmed a part
+for every code and held each within 10.42 mV over supply, range and load
 (doc/model.rst).
 
 Start-up sequence
@@ -555,7 +557,7 @@ the switch off, so a re-enable costs the output nothing.
 
 From a discharged output with no load in the high range at 1.1 V, the
 output reaches 1.75 V in 8.938 us at tt, 13.94 us at ss_cold and 7.534 us
-at ff_hot after EN (startup row, extracted, CI run of commit 2166e20). The
+at ff_hot after EN (startup row, extracted, CI run of commit 94b0fba). The
 largest voltage across a core device through the start-up and a re-enable
 at 1.4 V is 1.546 V at ff_hot, against the kit's 1.95 V. The precharge switch draws its charge from the cell's
 pin capacitor in a peak of up to 199 mA at ff_hot and 1.4 V (74 mA at tt,

@@ -411,7 +411,7 @@ otherwise, and each names its run.
        bodies split between VOUT and ground so that the tap follows VOUT
        (doc/failures/trim-mismatch.rst, divider-tap-tail.rst).
      - trim_step_mismatch and trim_span_mismatch, locked, over eight
-       samples in CI. The closing CI run, of commit 2166e20, gave steps of
+       samples in CI. The closing CI run, of commit 94b0fba, gave steps of
        7.85 mV to 7.92 mV on every sample and spans of 121.8 mV or more,
        and 7.87 mV to 7.90 mV and 122.1 mV or more at the three corners
        (doc/records/ci.md).
@@ -513,11 +513,12 @@ otherwise, and each names its run.
        that its row reads, which took the planted faults from 267 s to
        11 s, the comparator bench holds its short steps only where it reads
        or resolves, and the pump's configuration runs beside the
-       regulator's. The clean-clone CI runs of commits 6830977, 9b0f60d and
-       2166e20 took 28.5, 33.2 and 39.8 minutes. The last did less work
-       than the second, on a machine that ran the unchanged benches 1.1 to
-       1.8 times as long. Each is over the 25 minutes kept as the bound, so
-       this finding stays open. A looser charge tolerance, a longer
+       regulator's. The clean-clone CI runs of commits 6830977, 9b0f60d,
+       2166e20 and 94b0fba took 28.5, 33.2, 39.8 and 48.3 minutes. The last
+       two did less work than the second, on a machine that ran the
+       unchanged benches 1.1 to 1.8 times as long and then slower again.
+       Each is over the 25 minutes kept as the bound, so this finding stays
+       open. A looser charge tolerance, a longer
        largest step and shorter cases were measured and not taken, because
        each moved figures toward or beyond the convergence limits.
      - The README's CPU table from the closing clean-clone CI run, ``make

@@ -196,7 +196,7 @@ The model ran 1,600 us of each case at code 0 and the corner's own supply.
 The model leaves out the comparator's current from VOUT, so these
 intervals are upper bounds. The high-range mean at tt, 11.4 mV above
 1.800 V, lies within 0.01 mV of the short no-load case of the function
-bench at tt (1.81145 V, CI run of commit 2166e20). With the divider of this
+bench at tt (1.81145 V, CI run of commit 94b0fba). With the divider of this
 release the intervals are about 4.4 times those of v0.3.
 
 Output spectrum
@@ -391,29 +391,30 @@ start-up ran from 0 V at 1.1 V with no load.
      - Start-up to 1.75 V
    * - tt
      - -1
-     - -3.47, +4.95 mV
-     - 17.36 mV
-     - 73.34%, 70.27%
+     - 1.85, 7.12 mV
+     - 17.40 mV
+     - 73.79%, 73.01%
      - 6.23 us
    * - ss_cold
      - -1
-     - -3.67, +3.89 mV
-     - 15.89 mV
-     - 73.18%, 70.13%
-     - 6.86 us
+     - 1.47, 6.19 mV
+     - 15.90 mV
+     - 73.64%, 72.87%
+     - 6.85 us
    * - ff_hot
      - -1
-     - -3.45, +5.89 mV
-     - 18.20 mV
-     - 73.46%, 70.37%
+     - 2.53, 8.38 mV
+     - 18.07 mV
+     - 73.93%, 73.14%
      - 6.23 us
 
 The model's trim codes equal the transistors' in the CI run, and its
-trimmed errors lie up to 3.5 mV below theirs, about the pessimism of the
-short no-load cases of the benches. Its
-low-range efficiency reads about 7 points above the transistors', because
-the quiescent currents that it leaves out weigh far more against 20 uA
-than against 150 uA, and its start-up is some 30% faster, because its
-output switches have no threshold. The model's ripple is the highest
-output less the lowest over 20 us, a longer window than the transistor
-cases take, and it reads 2.6 mV to 5.9 mV above theirs.
+trimmed errors lie within 0.6 mV of theirs at every corner and supply
+(1.750, 6.584 mV at tt, 2.008, 6.107 mV at ss_cold and 2.637, 8.355 mV at
+ff_hot in the CI run of commit 94b0fba). Its low-range efficiency reads 7
+to 12 points above the transistors', because the quiescent currents that
+it leaves out weigh far more against 20 uA than against 150 uA, and its
+start-up is 17% to 51% faster, because its output switches have no
+threshold. The model's ripple is the highest output less the lowest over
+20 us, a longer window than the transistor cases take, and it reads 2.2 mV
+to 6.2 mV above theirs.
