@@ -62,7 +62,8 @@ module mosdub_analog #(
     // current, under 0.1 mV, and is left out. The divider has 76 units
     // below the tap and 152.5 above it at code 0, so the thresholds of codes
     // -1 and 0 straddle 1.800 V. A unit is res_high_po_1p41 by 150 um,
-    // 34.9 kohm at tt, so the string draws about 0.23 uA at code 0. The comparator resolves only from about
+    // 34.9 kohm at tt, so the string draws about 0.23 uA at code 0. The
+    // comparator resolves only from about
     // 1.3 V on VOUT. The precharge path is the cell's 10 ohm and about as
     // much in the switch, and the detector trips a few tens of millivolts
     // below VIN. TICK is 7.7 ns wide and TICKD follows it by 14.5 ns, as
