@@ -29,8 +29,8 @@ level, and a packet comes only when the load has drawn the output below it.
 You can read the operation in detail in the README.
 
 The divider is a string of 242 equal units of res_high_po_1p41 and one
-adjust resistor, 7.4 Mohm to 8.5 Mohm with the code, which draws at most
-0.24 uA from VOUT in every mode. Each trim code moves
+adjust resistor, 7.4 Mohm to 8.5 Mohm with the code, which draws about
+0.24 uA at typical resistance from VOUT in every mode. Each trim code moves
 its tap by one unit, through five switches on every path, so a step's
 spread over mismatch is that of one unit.
 
@@ -421,11 +421,11 @@ samples it ran from 0.49 mV to 41.3 mV, with codes -2 to +5
 (doc/records/ci.md).
 
 The v0.3 figures differ from v0.4 mainly through the divider, which trims
-one unit a code and draws at most 0.24 uA where v0.3's drew 1 uA, and through the
-held segment, which now starts latched as in a real part. The v0.3
-quiescent figure came from a run under a 20 uA pull and the v0.3 ripple
-from five or more packet intervals, so neither is taken under its row's
-condition.
+one unit a code and draws about 0.24 uA at typical resistance where v0.3's
+drew 1 uA, and through the held segment, which now starts latched as in a
+real part. The v0.3 quiescent figure came from a run under a 20 uA pull
+and the v0.3 ripple from five or more packet intervals, so neither is taken
+under its row's condition.
 
 The stretch row ``efficiency_stretch`` (at least 62% at typical, 1.2 V and
 150 uA) is met with the figure of efficiency_high at tt. The project's own
@@ -554,6 +554,11 @@ and the pump then runs on every decision until the comparator gives a
 valid ABOVE. Below about 1.3 V on VOUT the comparator cannot resolve, so
 the pump simply runs. With the output still charged, the detector keeps
 the switch off, so a re-enable costs the output nothing.
+
+The start-up figures hold from a discharged output. If EN rises while VOUT
+floats partway up, as it can after a long time disabled with no load, the
+divider's tap starts below its share of VOUT, so the output overshoots the
+regulation window and comes back into it only as the load drains it.
 
 From a discharged output with no load in the high range at 1.1 V, the
 output reaches 1.75 V in 8.938 us at tt, 13.94 us at ss_cold and 7.534 us

@@ -561,3 +561,23 @@ fault.
      - model_agreement, and the model's no-load records
      - The model takes the unit of 34.9 kohm (doc/failures/model-divider-unit.rst).
      - ``make model-records`` (doc/model.rst) and model_agreement in CI.
+
+Found after v0.4
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - No.
+     - Failing case
+     - Row at risk
+     - Fix
+     - Test or run
+   * - W2
+     - EN rising on a floating output overshoots, since the tap starts low.
+       The string's 0.24 uA, and P2's 0.25 uA, held only at typical
+       resistance.
+     - None
+     - The datasheet and the README state both.
+     - None, a change of documents.

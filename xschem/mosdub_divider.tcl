@@ -110,7 +110,7 @@ foreach key {G K V S E} {
     emit "$key {}"
 }
 text 0 -300 "Trimmed output divider" 0.3
-text 0 -260 "res_high_po_1p41 string of identical 150 um units, 34.9 kohm each at tt. From 7.4 Mohm at code -16 to 8.5 Mohm at code 15, so it draws at most 0.24 uA at 1.8 V." 0.3
+text 0 -260 "res_high_po_1p41 string of identical 150 um units, 34.9 kohm each at tt. From 7.4 Mohm at code -16 to 8.5 Mohm at code 15, so it draws about 0.24 uA at 1.8 V at typical resistance." 0.3
 text 0 -230 "Threshold = VREF (1 + Rtop / Rbottom). Rbottom is 76 units, so each code, which moves the tap by one unit, moves the threshold by VREF / 76 = 7.9 mV." 0.3
 text 0 -200 "The trim sees u = code + 16 (bit 4 inverted). The tree joins TAP to string tap t\[u\], u units below the fixed string, so Rtop is 152 units at u = 15.5 and the thresholds centre on 1.800 V." 0.3
 text 0 -170 "Typed out by xschem/mosdub_divider.tcl. Edit the script, not this file."

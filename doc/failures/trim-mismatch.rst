@@ -7,7 +7,7 @@ Each of those units has about 1.5% sigma, and at the step from code -1 to code 0
 
 The divider now moves exactly one unit a code. A string of 31 trim units lies below the fixed upper string, and a five-level tree of NMOS switches, one level a trim bit, joins TAP to the tap that the code selects. Below that tap the string carries no current. Every path passes five switches with the same 1.2 V of drive, and the tree sits at the tap end, where each switch is near VREF at the threshold whatever the code, so the switches add the same resistance to every code. An off switch has its gate 0.6 V below its source and leaks nothing that moves a step.
 
-Every unit of the divider is the same res_high_po_1p41 strip, 1.41 um by 150 um. The kit gives 2.06% um for the body and 6.3% um for the head, which makes 0.145% sigma a unit. One op run of 300 units at tt with mismatch on gave 0.134%, and 300 adjust resistors of 207 um gave 0.128%. The string is 7.4 Mohm to 8.5 Mohm, so it draws at most 0.24 uA at 1.8 V.
+Every unit of the divider is the same res_high_po_1p41 strip, 1.41 um by 150 um. The kit gives 2.06% um for the body and 6.3% um for the head, which makes 0.145% sigma a unit. One op run of 300 units at tt with mismatch on gave 0.134%, and 300 adjust resistors of 207 um gave 0.128%. The string is 7.4 Mohm to 8.5 Mohm, so it draws about 0.24 uA at 1.8 V at typical resistance.
 
 The larger strips hold about 10 pF of poly capacitance along the string, which made the tap lag VOUT after a step and settle over microseconds. Each strip now sits over a VOUT well or over substrate as its voltage asks, and a capacitor bank on the trim bits keeps the compensation right at every code. Slow tail of the divider tap gives the cause, the fix and the runs. A 10 mV step now reaches the tap within 0.05 mV at every time after 100 ns at code 0, at tt, ss and ff.
 

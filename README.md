@@ -50,13 +50,15 @@ An integrator drops mosdub into a chip from xschem and SPICE, and simulates the 
 
 After EN rises, mosdub_ctrl raises PRECHARGE on the second TICKD. mosdub_precharge then connects VIN to VOUT through a 4000 um switch, but only while its detector sees VOUT below VIN, and raises CHARGED once VOUT is within a few tens of millivolts of VIN. The precharge ends on the first TICKD that reads CHARGED, or after two TICKDs, whichever comes first, and the pump then runs on every decision until the comparator gives a valid ABOVE. At tt and ss_cold the two TICKDs end it first. The switch's gate then rises over some hundreds of nanoseconds, so the output goes on rising towards VIN while the pump starts. With the output still charged, the detector keeps the switch off, so a re-enable costs the output nothing.
 
+The start-up figures hold from a discharged output. If EN rises while VOUT floats partway up, as it can after a long time disabled with no load, the divider's tap starts below its share of VOUT, so the output overshoots the regulation window and comes back into it only as the load drains it.
+
 The switch draws its charge from the cell's pin capacitor in a peak of up to 199 mA at ff_hot and 1.4 V (17 mA at ss_cold and 1.1 V, 74 mA at tt and 1.2 V), from `signoff sim signoff/mosdub.toml precharge` on the schematic at each corner, with the cell model's 1 uF at the pin. Halving that bench's 0.5 ns step limit moved the peak by less than 0.1% at ff_hot and ss_cold. Keep VIN's decoupling close to the block.
 
 The control logic is 247 transistors of sky130_fd_sc_hd cells (4 dfrtp, 3 dfxtp and 9 gates), against 459 in v0.1, because its kit cells are simulated in every whole-regulator run.
 
 ## Trim
 
-mosdub_divider is a string of 242 units of res_high_po_1p41, each 1.41 um by 150 um, and one adjust resistor of 207 um, 7.4 Mohm to 8.5 Mohm with the code, so it draws at most 0.24 uA at 1.8 V. From VOUT down it holds 135 fixed units, a 207 um adjust resistor, the 31 units of the trim string and 76 lower units to ground. A five-level tree of 4 um NMOS switches picks one of the 32 taps of the trim string, so every code moves the tap by exactly one unit, through five switches on every path. The units' bodies sit on VOUT or on ground in proportion to the voltage along the string, and a MIM bank that follows the code couples the tap to VOUT, so the tap follows a packet within a decision.
+mosdub_divider is a string of 242 units of res_high_po_1p41, each 1.41 um by 150 um, and one adjust resistor of 207 um, 7.4 Mohm to 8.5 Mohm with the code, so it draws about 0.24 uA at 1.8 V at typical resistance. From VOUT down it holds 135 fixed units, a 207 um adjust resistor, the 31 units of the trim string and 76 lower units to ground. A five-level tree of 4 um NMOS switches picks one of the 32 taps of the trim string, so every code moves the tap by exactly one unit, through five switches on every path. The units' bodies sit on VOUT or on ground in proportion to the voltage along the string, and a MIM bank that follows the code couples the tap to VOUT, so the tap follows a packet within a decision.
 
 Trim each part once at 1.2 V, 27 C, 150 uA and RANGE high. Measure the mean output with TRIM at 0, and run `tclsh tools/trim.tcl VOLTS`, which prints the code to program. It computes round((1.800 V - output) / 7.895 mV) and clamps it to -16 to 15, with a warning beyond the span. It fails, with a message and a non-zero exit, on an output that the clamped code would leave more than 40 mV from 1.800 V, and on an input that is not one plain number between 1.1 V and 2.8 V. The regulation and startup benches trim each corner and each mismatch sample with the same script.
 
