@@ -577,7 +577,7 @@ Found after v0.4
    * - W2
      - EN rising on a floating output overshoots, since the tap starts low.
        The string's 0.24 uA, and P2's 0.25 uA, held only at typical
-       resistance.
+       resistance or above.
      - None
      - The datasheet and the README state both.
      - None, a change of documents.
